@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""Population run of one macro at one corner: trim search at 0.40 V, 27 C, then its reads."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from vilkey.population import NOMINAL_TEMP, NOMINAL_VDD, NOMINAL_VDDH, figures, nearest_code, read_plan  # noqa: E402
+from vilkey.readout import read_rows  # noqa: E402
+from vilkey.waveforms import WaveformError, read_wrdata  # noqa: E402
+
+READ_STOP = 177e-6
+SEARCH_LINE = re.compile(r"^search code (\S+) current (\S+)$")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise SystemExit(f"population: {name} is not set; run it through signoff")
+    return value
+
+
+ROWS = 8
+SLOT_US = 22
+HIGH_US = 20
+
+
+def read_schedule(row, vddh):
+    """ROW_EN of one row as in benches/stimulus.sp: 2 us low, then 20 us high, 10 ns edges."""
+    start = SLOT_US * row + 2
+    return f"[ 0 0 {start}u 0 {start}.01u {vddh} {start + HIGH_US}u {vddh} {start + HIGH_US}.01u 0 ]"
+
+
+def search_schedule(vddh):
+    return f"[ 0 0 0.5u 0 0.51u {vddh} 100u {vddh} ]"
+
+
+def set_code(variable, vddh=NOMINAL_VDDH):
+    lines = [f"let bit{bit} = floor({variable} / {2 ** bit}) - 2 * floor({variable} / {2 ** (bit + 1)})"
+             for bit in range(4)]
+    lines += [f"let level{bit} = bit{bit} * {vddh}" for bit in range(4)]
+    lines += [f"alter vtrim{bit} dc = $&level{bit}" for bit in range(4)]
+    return lines
+
+
+def search_script():
+    """Binary search for the first code at or below the target, then the codes on both sides of it.
+
+    Every row is enabled at once and the current is read 70 us later, because the eight enable edges kick
+    VBN together and it recovers with the reference diode's time constant of about 10 us.
+
+    Sources are changed with alter, never alterparam and reset, because every reset expands the whole
+    netlist again, which costs as much as a read."""
+    lines = ["* trim search at 0.40 V, 27 C, every row enabled",
+             f"alter vvdd dc = {NOMINAL_VDD}",
+             f"alter vvddh dc = {NOMINAL_VDDH}",
+             f"option temp = {NOMINAL_TEMP}"]
+    lines += [f"alter @ven{row}[pwl] = {search_schedule(NOMINAL_VDDH)}" for row in range(ROWS)]
+    lines += ["set low = 0",
+              "set high = 15",
+              "set best_code = -1",
+              "set best_error = 1"]
+    measure = [
+        "tran 200n 80u",
+        "meas tran all_rows avg i(vvssr) from=70u to=80u",
+        "let mean_row = all_rows / 8",
+        "echo search code $code_now current $&mean_row",
+        "let error = abs(mean_row - 80e-9)",
+        "if error < $best_error",
+        "  set best_error = \"$&error\"",
+        "  set best_code = \"$code_now\"",
+        "end",
+    ]
+    # vectors live in the plot of the last analysis, so the code travels in a variable
+    lines += ["while $low < $high",
+              "  let code = floor(($low + $high) / 2)",
+              "  set code_now = \"$&code\""]
+    lines += ["  " + line for line in set_code("code") + measure]
+    lines += ["  if mean_row > 80e-9",
+              "    let next = $code_now + 1",
+              "    set low = \"$&next\"",
+              "  else",
+              "    set high = \"$code_now\"",
+              "  end",
+              "end"]
+    for offset in (0, -1):
+        lines += [f"let code = $low + ({offset})",
+                  "set code_now = \"$&code\"",
+                  "if code >= 0"]
+        lines += ["  " + line for line in set_code("code") + measure]
+        lines += ["end"]
+    lines += ["echo search chosen $best_code"]
+    return lines
+
+
+def read_script(condition):
+    lines = [f"* read {condition.name}",
+             f"alter vvdd dc = {condition.vdd}",
+             f"alter vvddh dc = {condition.vddh}",
+             f"option temp = {condition.temp}",
+             "let code = $best_code"] + set_code("code", condition.vddh)
+    lines += [f"alter @ven{row}[pwl] = {read_schedule(row, condition.vddh)}" for row in range(ROWS)]
+    lines += ["tran 200n 177u",
+              f"wrdata read_{condition.name}.txt all"]
+    return lines
+
+
+def deck(header, netlist, plan):
+    stimulus = (ROOT / "benches" / "stimulus.sp").read_text().replace("$ROOT", str(ROOT))
+    lines = [
+        "* vilkey population run",
+        f".include {header}",
+        f".include {netlist}",
+        ".param trim0 = 0 trim1 = 0 trim2 = 0 trim3 = 1",
+        stimulus,
+        ".control",
+        "set num_threads = 1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt = 7",
+        "option klu",
+    ]
+    lines += search_script()
+    for condition in plan:
+        lines += read_script(condition)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    process = environment("SIGNOFF_PROCESS")
+    plan = read_plan(float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")),
+                     float(environment("SIGNOFF_VDDH")), process)
+
+    deck_path = folder / "population.sp"
+    deck_path.write_text(deck(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), plan))
+    with open(folder / "ngspice.log", "w") as log:
+        finished = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    log_text = (folder / "ngspice.log").read_text(errors="replace")
+    if finished.returncode != 0:
+        print(f"population: ngspice exited {finished.returncode}; see {folder / 'ngspice.log'}", file=sys.stderr)
+        return 1
+    problems = [line for line in log_text.splitlines()
+                if re.search(r"\berror\b|timestep too small|singular matrix", line, re.IGNORECASE)]
+    if problems:
+        print(f"population: ngspice reported {problems[0]!r}; see {folder / 'ngspice.log'}", file=sys.stderr)
+        return 1
+
+    currents = {}
+    for line in log_text.splitlines():
+        match = SEARCH_LINE.match(line.strip())
+        if match:
+            currents[int(float(match.group(1)))] = float(match.group(2))
+    chosen = re.findall(r"^search chosen (\S+)", log_text, re.MULTILINE)
+    if len(currents) < 3 or not chosen:
+        print("population: the trim search did not finish", file=sys.stderr)
+        return 1
+    code = nearest_code(currents)
+    if float(chosen[-1]) != code:
+        print(f"population: deck chose code {chosen[-1]}, the measured currents give {code}", file=sys.stderr)
+        return 1
+
+    try:
+        reads = []
+        for condition in plan:
+            waves = read_wrdata(folder / f"read_{condition.name}.txt")
+            if waves.time[-1] < READ_STOP * 0.999:
+                raise WaveformError(f"read {condition.name} stopped at {waves.time[-1]:g} s")
+            reads.append((condition, read_rows(waves)))
+        result = figures(reads)
+    except WaveformError as error:
+        print(f"population: {error}", file=sys.stderr)
+        return 1
+
+    print(f"trim_code = {code}")
+    print(f"search_row_current_na = {currents[code] * 1e9:.2f}")
+    for name, value in result.items():
+        for item in value if isinstance(value, list) else [value]:
+            print(f"{name} = {item:.3f}")
+    print("word 0x%016x" % sum(bit << index for index, bit in enumerate(reads[0][1].bits())))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""vilkey Python side: waveform readout, the bit model and the production procedure."""

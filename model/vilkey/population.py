@@ -1,0 +1,72 @@
+"""Figures of one population run: a macro's trim search and its reads at one corner."""
+
+from dataclasses import dataclass
+
+NOMINAL_VDD = 0.40
+NOMINAL_TEMP = 27.0
+NOMINAL_VDDH = 1.80
+TARGET_ROW_CURRENT = 80e-9
+
+
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    vdd: float
+    temp: float
+    vddh: float
+
+
+def read_plan(corner_vdd, corner_temp, corner_vddh, process):
+    """The reads of one run; the first one listed is the corner's own read."""
+    corner = Condition("corner", corner_vdd, corner_temp, corner_vddh)
+    nominal = (abs(corner_vdd - NOMINAL_VDD) < 1e-6 and abs(corner_temp - NOMINAL_TEMP) < 1e-6)
+    if not nominal:
+        return [corner, Condition("nominal", NOMINAL_VDD, NOMINAL_TEMP, NOMINAL_VDDH)]
+    if process == "tt":
+        return [corner,
+                Condition("low", 0.36, NOMINAL_TEMP, corner_vddh),
+                Condition("high", 0.44, NOMINAL_TEMP, corner_vddh)]
+    return [corner]
+
+
+def nearest_code(currents):
+    """Trim code whose mean row current is nearest the target; currents maps code to amperes."""
+    if not currents:
+        raise ValueError("no trim code was measured")
+    return min(sorted(currents), key=lambda code: abs(currents[code] - TARGET_ROW_CURRENT))
+
+
+def percent(count, total):
+    if total <= 0:
+        raise ValueError("no cells")
+    return 100.0 * count / total
+
+
+def figures(reads):
+    """reads: list of (Condition, Read), the corner's read first."""
+    corner_read = reads[0][1]
+    bits = corner_read.bits()
+    cells = len(bits)
+    result = {
+        "settled_pct": percent(sum(corner_read.settled()), cells),
+        "ones_pct": percent(sum(bits), cells),
+        "row_current_na": [row.row_current * 1e9 for row in corner_read.rows],
+        "rail_current_na": [row.rail_current * 1e9 for row in corner_read.rows],
+    }
+
+    reference = [read for condition, read in reads if condition.name in ("nominal",)]
+    if reference:
+        differ = sum(1 for a, b in zip(bits, reference[0].bits()) if a != b)
+        result["flips_pct"] = percent(differ, cells)
+    elif len(reads) > 1:
+        result["flips_pct"] = max(percent(sum(1 for a, b in zip(bits, read.bits()) if a != b), cells)
+                                  for _, read in reads[1:])
+
+    unstable = 0
+    for index in range(cells):
+        values = {read.bits()[index] for _, read in reads}
+        settled = all(read.settled()[index] for _, read in reads)
+        if len(values) > 1 or not settled:
+            unstable += 1
+    result["unstable_pct"] = percent(unstable, cells)
+    return result

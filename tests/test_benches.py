@@ -1,0 +1,54 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import readsynth
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run(script, folder, extra=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.update(extra or {})
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment,
+                          capture_output=True, text=True)
+
+
+def write_wrdata(waves, path):
+    names = list(waves.vectors)
+    lines = [" ".join(["time"] + names)]
+    for index, moment in enumerate(waves.time):
+        lines.append(" ".join(f"{value:.9e}" for value in [moment] + [waves.vectors[name][index] for name in names]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_post_prints_the_figures(tmp_path):
+    bits = readsynth.pattern()
+    write_wrdata(readsynth.build(bits, dout_delay=4e-6), tmp_path / "read.txt")
+    result = run("read_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert figures["bits_read"] == "64"
+    assert abs(float(figures["dout_valid_us"]) - 4.0) < 0.1
+    word = sum(bit << (8 * row + column) for row, line in enumerate(bits) for column, bit in enumerate(line))
+    assert int(figures["byte2"]) == (word >> 16) & 0xFF
+
+
+def test_read_post_fails_without_waveforms(tmp_path):
+    result = run("read_post.py", tmp_path)
+    assert result.returncode == 1
+    assert "bits_read" not in result.stdout
+
+
+def test_read_post_fails_on_a_cut_table(tmp_path):
+    write_wrdata(readsynth.build(readsynth.pattern()), tmp_path / "read.txt")
+    text = (tmp_path / "read.txt").read_text().splitlines()
+    (tmp_path / "read.txt").write_text("\n".join(text[:-1] + [text[-1][:40]]) + "\n")
+    assert run("read_post.py", tmp_path).returncode == 1
+
+
+def test_population_needs_signoff(tmp_path):
+    result = run("population.py", tmp_path, {"SIGNOFF_PROCESS": "tt"})
+    assert result.returncode != 0
+    assert "trim_code" not in result.stdout
