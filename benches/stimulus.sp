@@ -7,7 +7,7 @@ vvddh vddh 0 {vddh}
 vvssr vssr 0 0
 
 * 20 nA bench current
-iref 0 iref 20n
+iref 0 iref dc 20n pwl(0 20n 1 20n)
 rref iref 0 1g
 cref iref 0 1p
 
@@ -72,6 +72,7 @@ xload7 dout7 0 0 vddh vddh load7 sky130_fd_sc_hd__inv_1
 .save v(xdut.xarray.xt1_0.xc3_0.a) v(xdut.xarray.xt1_0.xc3_0.b) v(xdut.xarray.xt1_0.xc3_1.a) v(xdut.xarray.xt1_0.xc3_1.b) v(xdut.xarray.xt1_0.xc3_2.a) v(xdut.xarray.xt1_0.xc3_2.b) v(xdut.xarray.xt1_0.xc3_3.a) v(xdut.xarray.xt1_0.xc3_3.b)
 .save v(xdut.xarray.xt1_1.xc3_0.a) v(xdut.xarray.xt1_1.xc3_0.b) v(xdut.xarray.xt1_1.xc3_1.a) v(xdut.xarray.xt1_1.xc3_1.b) v(xdut.xarray.xt1_1.xc3_2.a) v(xdut.xarray.xt1_1.xc3_2.b) v(xdut.xarray.xt1_1.xc3_3.a) v(xdut.xarray.xt1_1.xc3_3.b)
 
+.include $ROOT/benches/step_guard.sp
 .include $ROOT/spice/vilkey.spice
 .include $ROOT/spice/vilkey_array.spice
 .include $ROOT/spice/vilkey_tile.spice

@@ -52,3 +52,27 @@ def test_population_needs_signoff(tmp_path):
     result = run("population.py", tmp_path, {"SIGNOFF_PROCESS": "tt"})
     assert result.returncode != 0
     assert "trim_code" not in result.stdout
+
+
+def test_powerup_post_compares_row_zero(tmp_path):
+    bits = readsynth.pattern()
+    settled = readsynth.build(bits)
+    settled.vectors["xdut.vbn"] = settled.time * 0 + 0.2700
+    early_bits = [line[:] for line in bits]
+    early_bits[0][3] ^= 1
+    early = readsynth.build(early_bits)
+    early.vectors["xdut.vbn"] = early.time * 0 + 0.2688
+    write_wrdata(early, tmp_path / "powerup.txt")
+    write_wrdata(settled, tmp_path / "settled.txt")
+    result = run("powerup_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert abs(float(figures["vbn_error_mv"]) - 1.2) < 0.01
+    assert figures["powerup_bits_equal"] == "7"
+
+
+def test_powerup_post_fails_without_the_settled_read(tmp_path):
+    waves = readsynth.build(readsynth.pattern())
+    waves.vectors["xdut.vbn"] = waves.time * 0 + 0.27
+    write_wrdata(waves, tmp_path / "powerup.txt")
+    assert run("powerup_post.py", tmp_path).returncode == 1

@@ -239,14 +239,14 @@ C {lab_pin.sym} 1020 830 0 1 {name=l81 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1020 800 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {tristate, 1.8 V gate} 940 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 0 {name=Mn4
-L=0.15
-W=0.42
+L=0.5
+W=1
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -255,7 +255,7 @@ C {lab_pin.sym} 1420 770 0 1 {name=l85 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1380 800 2 0 {name=l86 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1420 830 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 800 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {output pull-down} 1340 845 0 0 0.2 0.2 {}
+T {L 0.5 for 50 nA against idle column leakage, L 0.15 gives 4 nA} 1340 845 0 0 0.2 0.2 {}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=VBN}
 C {iopin.sym} -200 140 0 0 {name=p2 lab=LEG}
 C {ipin.sym} -200 180 0 0 {name=p3 lab=EN}
