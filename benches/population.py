@@ -37,7 +37,7 @@ def read_schedule(row, vddh):
 
 
 def search_schedule(vddh):
-    return f"[ 0 0 0.5u 0 0.51u {vddh} 100u {vddh} ]"
+    return f"[ 0 {vddh} 1 {vddh} ]"
 
 
 def set_code(variable, vddh=NOMINAL_VDDH):
@@ -51,8 +51,8 @@ def set_code(variable, vddh=NOMINAL_VDDH):
 def search_script():
     """Binary search for the first code at or below the target, then the codes on both sides of it.
 
-    Every row is enabled at once and the current is read 70 us later, because the eight enable edges kick
-    VBN together and it recovers with the reference diode's time constant of about 10 us.
+    Every row is enabled at once and the current is the operating point's, the settled DC current that a
+    tester reads. A transient would need about 70 us for VBN to recover from the eight enable edges.
 
     Sources are changed with alter, never alterparam and reset, because every reset expands the whole
     netlist again, which costs as much as a read."""
@@ -66,9 +66,8 @@ def search_script():
               "set best_code = -1",
               "set best_error = 1"]
     measure = [
-        "tran 200n 80u",
-        "meas tran all_rows avg i(vvssr) from=70u to=80u",
-        "let mean_row = all_rows / 8",
+        "op",
+        "let mean_row = i(vvssr) / 8",
         "echo search code $code_now current $&mean_row",
         "let error = abs(mean_row - 80e-9)",
         "if error < $best_error",

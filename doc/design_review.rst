@@ -107,7 +107,15 @@ and of the locked limits. A case that is not covered yet points at its line in `
      - A header on Mp2's source, off while ENB is high (doc/failures/idle-output-branch.rst).
      - supply
    * - Row decisions depend on integration accuracy (found here)
-     - the same macro gives different words with 200 ns and 10 ns maximum steps
-     - blocks flips
-     - doc/failures/numerical-decision.rst
-     - pending: vilkey:spec:flips
+     - the same macro and seed gave different words with 200 ns and 10 ns maximum steps, because the cells
+       decide within tens of nanoseconds of an EQ edge that falls between breakpoints
+     - blocked flips and ones
+     - Every macro bench includes a breakpoint guard around each release (doc/failures/numerical-decision.rst).
+       It agreed with a tight reference run in 79 of 80 bits at tt and 80 of 80 at ss_cold in a row deck.
+     - read, population
+   * - A column could not fall after the equalize phase (found here)
+     - a cell that settled to 0 left DOUT high, because its L = 0.15 LVT pull-down gave 4 nA against the
+       leakage of seven disabled outputs
+     - blocked dout_valid
+     - The pull-down is W = 1, L = 0.5 (doc/failures/column-pull-down.rst).
+     - read_tt, dout_valid

@@ -74,7 +74,49 @@ but not the supply and temperature part.
 Bit cell
 --------
 
-CELL_TABLE
+From ``benches/cell.sp``, 20 us after enable, over 20 mismatch samples at each corner. Mp1 carries the row
+leg's current, and the leg is the row bias mirror's device behind its 1.8 V switch, so these are the cell's
+two fixed-current devices. The leg's Vds is read below its switch, whose drop is under 0.05 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - Mp1 Vsg = Vsd (mV)
+     - leg Vgs (mV)
+     - leg Vds (mV)
+   * - tt
+     - 0.40
+     - 49 to 70
+     - 266 to 271
+     - 330 to 351
+   * - ss_cold
+     - 0.36
+     - 202 to 230
+     - 315 to 320
+     - 130 to 158
+   * - ff_hot
+     - 0.44
+     - 1.3 to 2.1
+     - 199 to 204
+     - 438 to 439
+   * - sf
+     - 0.40
+     - 212 to 240
+     - 238 to 243
+     - 160 to 188
+   * - fs
+     - 0.40
+     - 1.6 to 2.6
+     - 294 to 299
+     - 397 to 398
+
+Mp1 is ten units of W = 0.5, L = 0.35, sized so that the leg keeps at least 130 mV (about 5.5 Ut at 0 C) at
+ss_cold and sf. The same width leaves Mp1 at 1 to 3 mV at ff_hot and fs, far below 3 Ut, so it acts as a
+resistor there and Mp2 does not copy its current. In that bench every sample read 1 at ss_cold, ff_hot,
+sf and fs (doc/failures/fast-pmos-copy.rst). These figures were taken before the Mp2 header and the stronger output
+pull-down were added, neither of which carries a fixed current.
 
 Level shifter
 -------------
