@@ -71,8 +71,8 @@ and of the locked limits. A case that is not covered yet points at its line in `
    * - CI needs about twice the CPU that the plan budgeted
      - 220 reads, 1,900 devices and 12 s of model loading a run
      - blocks CI on 2 cores
-     - One ngspice process a population run, sources changed with alter (no reset), dummies never simulated.
-       A read still takes about 80 s on one thread against the 30 s budget (README).
+     - One ngspice process a population run, sources changed with alter (no reset), the trim search from the
+       operating point. A read still takes about 150 s on one thread against the 30 s budget (README).
      - pending: vilkey-read-cpu
    * - No Mp1 width works at both ss_cold and ff_hot, and a constant word passes every row
      - Mp1 sized for 0.14 V of leg headroom at ss_cold runs at Vsd = 1 to 3 mV at ff_hot and fs, so Mp2
