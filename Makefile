@@ -32,8 +32,8 @@ venv: $(PYTHON)
 
 # the 64-bit word of one fixed-seed macro at typical
 read: netlists venv
-	signoff sim signoff/vilkey.toml read --corner tt --samples 1
-	@grep -h "^word" build/signoff/vilkey.sim.read/spec/read/*/run.log | head -1
+	signoff sim signoff/vilkey.toml read --corner tt --samples 2
+	@grep -h "^word" build/signoff/vilkey.sim.read/spec/read/tt_sample_1/post.log
 
 test: venv
 	$(PYTHON) -m pytest -q tests

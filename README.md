@@ -61,7 +61,7 @@ Two commands on a fresh machine, from the top of the repository:
 
 | Command | What it does |
 |---|---|
-| `make read` | netlists the leaves, sets up the Python environment and prints the 64-bit word of one fixed-seed macro (seed 1) at typical |
+| `make read` | netlists the leaves, sets up the Python environment, reads the macro at typical with seeds 1 and 2 (the read_tt row's two samples) and prints the 64-bit word of seed 1 |
 | `make check` | runs the Python tests and then `signoff run signoff/vilkey.toml`, the whole sign-off |
 
 CI runs `.ci/run`, which installs what it needs, calls `make check` and prints `signoff/pending`.
