@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-LEAVES := vilkey_reference vilkey_rowbias vilkey_cell vilkey_shifter
+LEAVES := vilkey_reference vilkey_pbias vilkey_rowbias vilkey_cell vilkey_shifter
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 

@@ -10,13 +10,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from vilkey.population import NOMINAL_TEMP, NOMINAL_VDD, NOMINAL_VDDH, figures, nearest_code, read_plan  # noqa: E402
+from vilkey.population import (NOMINAL_TEMP, NOMINAL_VDD, NOMINAL_VDDH, figures, nearest_code,  # noqa: E402
+                               read_plan, search_currents)
 from vilkey.readout import read_rows  # noqa: E402
+from vilkey.schedule import READ_STOP_US, ROWS, enable_points, pwl  # noqa: E402
 from vilkey.waveforms import WaveformError, read_wrdata  # noqa: E402
-
-READ_STOP = 177e-6
-SEARCH_LINE = re.compile(r"^search code (\S+) current (\S+)$")
-
 
 def environment(name):
     value = os.environ.get(name)
@@ -25,19 +23,8 @@ def environment(name):
     return value
 
 
-ROWS = 8
-SLOT_US = 22
-HIGH_US = 20
-
-
-def read_schedule(row, vddh):
-    """ROW_EN of one row as in benches/stimulus.sp: 2 us low, then 20 us high, 10 ns edges."""
-    start = SLOT_US * row + 2
-    return f"[ 0 0 {start}u 0 {start}.01u {vddh} {start + HIGH_US}u {vddh} {start + HIGH_US}.01u 0 ]"
-
-
-def search_schedule(vddh):
-    return f"[ 0 {vddh} 1 {vddh} ]"
+def level_pwl(level):
+    return f"[ 0 {level} 1 {level} ]"
 
 
 def set_code(variable, vddh=NOMINAL_VDDH):
@@ -48,38 +35,44 @@ def set_code(variable, vddh=NOMINAL_VDDH):
     return lines
 
 
+def measure_code():
+    """Each row's current at the code in code_now, one row enabled at a time, from the operating point.
+
+    The operating point is the settled DC current that a tester reads. Sources are changed with alter,
+    never alterparam and reset, because every reset expands the whole netlist again."""
+    lines = ["setplot const", "let total = 0"]
+    for row in range(ROWS):
+        lines += [f"alter @ven{row}[pwl] = {level_pwl(NOMINAL_VDDH)}",
+                  "op",
+                  "let row_now = i(vvssr)",
+                  f"echo search code $code_now row {row} current $&row_now",
+                  "let const.total = const.total + row_now",
+                  f"alter @ven{row}[pwl] = {level_pwl(0)}"]
+    lines += ["let mean_row = const.total / " + str(ROWS),
+              "let error = abs(mean_row - 80e-9)",
+              "if error < $best_error",
+              "  set best_error = \"$&error\"",
+              "  set best_code = \"$code_now\"",
+              "end"]
+    return lines
+
+
 def search_script():
-    """Binary search for the first code at or below the target, then the codes on both sides of it.
-
-    Every row is enabled at once and the current is the operating point's, the settled DC current that a
-    tester reads. A transient would need about 70 us for VBN to recover from the eight enable edges.
-
-    Sources are changed with alter, never alterparam and reset, because every reset expands the whole
-    netlist again, which costs as much as a read."""
-    lines = ["* trim search at 0.40 V, 27 C, every row enabled",
+    """Binary search for the first code at or below the target, then the codes on both sides of it."""
+    lines = ["* trim search at 0.40 V, 27 C",
              f"alter vvdd dc = {NOMINAL_VDD}",
              f"alter vvddh dc = {NOMINAL_VDDH}",
              f"option temp = {NOMINAL_TEMP}"]
-    lines += [f"alter @ven{row}[pwl] = {search_schedule(NOMINAL_VDDH)}" for row in range(ROWS)]
+    lines += [f"alter @ven{row}[pwl] = {level_pwl(0)}" for row in range(ROWS)]
     lines += ["set low = 0",
               "set high = 15",
               "set best_code = -1",
               "set best_error = 1"]
-    measure = [
-        "op",
-        "let mean_row = i(vvssr) / 8",
-        "echo search code $code_now current $&mean_row",
-        "let error = abs(mean_row - 80e-9)",
-        "if error < $best_error",
-        "  set best_error = \"$&error\"",
-        "  set best_code = \"$code_now\"",
-        "end",
-    ]
     # vectors live in the plot of the last analysis, so the code travels in a variable
     lines += ["while $low < $high",
               "  let code = floor(($low + $high) / 2)",
               "  set code_now = \"$&code\""]
-    lines += ["  " + line for line in set_code("code") + measure]
+    lines += ["  " + line for line in set_code("code") + measure_code()]
     lines += ["  if mean_row > 80e-9",
               "    let next = $code_now + 1",
               "    set low = \"$&next\"",
@@ -91,7 +84,7 @@ def search_script():
         lines += [f"let code = $low + ({offset})",
                   "set code_now = \"$&code\"",
                   "if code >= 0"]
-        lines += ["  " + line for line in set_code("code") + measure]
+        lines += ["  " + line for line in set_code("code") + measure_code()]
         lines += ["end"]
     lines += ["echo search chosen $best_code"]
     return lines
@@ -103,8 +96,8 @@ def read_script(condition):
              f"alter vvddh dc = {condition.vddh}",
              f"option temp = {condition.temp}",
              "let code = $best_code"] + set_code("code", condition.vddh)
-    lines += [f"alter @ven{row}[pwl] = {read_schedule(row, condition.vddh)}" for row in range(ROWS)]
-    lines += ["tran 200n 177u",
+    lines += [f"alter @ven{row}[pwl] = [ {pwl(enable_points(row, condition.vddh))} ]" for row in range(ROWS)]
+    lines += [f"tran 200n {READ_STOP_US:g}u",
               f"wrdata read_{condition.name}.txt all"]
     return lines
 
@@ -152,25 +145,24 @@ def main():
         print(f"population: ngspice reported {problems[0]!r}; see {folder / 'ngspice.log'}", file=sys.stderr)
         return 1
 
-    currents = {}
-    for line in log_text.splitlines():
-        match = SEARCH_LINE.match(line.strip())
-        if match:
-            currents[int(float(match.group(1)))] = float(match.group(2))
-    chosen = re.findall(r"^search chosen (\S+)", log_text, re.MULTILINE)
-    if len(currents) < 3 or not chosen:
-        print("population: the trim search did not finish", file=sys.stderr)
+    try:
+        currents, chosen = search_currents(log_text)
+    except ValueError as error:
+        print(f"population: {error}", file=sys.stderr)
+        return 1
+    if len(currents) < 3:
+        print(f"population: the trim search measured only codes {sorted(currents)}", file=sys.stderr)
         return 1
     code = nearest_code(currents)
-    if float(chosen[-1]) != code:
-        print(f"population: deck chose code {chosen[-1]}, the measured currents give {code}", file=sys.stderr)
+    if chosen != code:
+        print(f"population: deck chose code {chosen}, the measured currents give {code}", file=sys.stderr)
         return 1
 
     try:
         reads = []
         for condition in plan:
             waves = read_wrdata(folder / f"read_{condition.name}.txt")
-            if waves.time[-1] < READ_STOP * 0.999:
+            if waves.time[-1] < READ_STOP_US * 1e-6 * 0.999:
                 raise WaveformError(f"read {condition.name} stopped at {waves.time[-1]:g} s")
             reads.append((condition, read_rows(waves)))
         result = figures(reads)

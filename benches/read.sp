@@ -8,7 +8,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt = 7
 option klu
-tran 200n 177u
+tran 200n $&read_stop
 wrdata read.txt all
 .endc
 .end

@@ -1,4 +1,4 @@
-* vilkey reference: trim law into one enabled row
+* vilkey reference: trim law through the row feed into one enabled row
 
 .param trim0 = 0 trim1 = 0 trim2 = 0 trim3 = 0
 
@@ -22,25 +22,14 @@ rtrim2 trim2_drive trim2 1k
 vtrim3 trim3_drive 0 {trim3 * vddh}
 rtrim3 trim3_drive trim3 1k
 
-* row held enabled
-* The enable edge kicks VBN through the legs' gate-drain overlap, and the 1 pF bench node takes several
-* microseconds to recover, so the trim law is read with the row enabled from the operating point.
+* row 0 held enabled
+* The trim law is read from the operating point, the settled DC current that a tester reads.
 vrow row_drive 0 {vddh}
 rrow row_drive row_en 1k
 
 xref iref trim0 trim1 trim2 trim3 vbn 0 vilkey_reference
-xrow row_en vbn leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 en enb equalize vddh vssr 0 vilkey_rowbias
-
-* cell Mp1 stand-ins
-* 114 squares keep the leg above 0.1 V of Vds at ss_cold
-xmp0 leg0 leg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmp1 leg1 leg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmp2 leg2 leg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmp3 leg3 leg3 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmp4 leg4 leg4 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmp5 leg5 leg5 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmp6 leg6 leg6 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmp7 leg7 leg7 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpbias vbn feed vbp vdd vddh 0 vilkey_pbias
+xrow row_en feed vgn en enb vddh vssr 0 vilkey_rowbias
 
 .save i(vvssr) v(vbn)
 
@@ -60,9 +49,9 @@ while code < 16
   alterparam trim2 = $&bit2
   alterparam trim3 = $&bit3
   reset
-  tran 10n 2u
-  meas tran row_a avg i(vvssr) from=1u to=2u
-  meas tran vbn_v avg v(vbn) from=1u to=2u
+  op
+  let row_a = i(vvssr)
+  let vbn_v = v(vbn)
   let const.row[const.code] = row_a * 1e9
   let const.bias[const.code] = vbn_v
   destroy

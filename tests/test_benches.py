@@ -58,21 +58,49 @@ def test_powerup_post_compares_row_zero(tmp_path):
     bits = readsynth.pattern()
     settled = readsynth.build(bits)
     settled.vectors["xdut.vbn"] = settled.time * 0 + 0.2700
+    settled.vectors["xdut.vbp"] = settled.time * 0 + 0.4000
     early_bits = [line[:] for line in bits]
     early_bits[0][3] ^= 1
     early = readsynth.build(early_bits)
     early.vectors["xdut.vbn"] = early.time * 0 + 0.2688
+    early.vectors["xdut.vbp"] = early.time * 0 + 0.4030
     write_wrdata(early, tmp_path / "powerup.txt")
     write_wrdata(settled, tmp_path / "settled.txt")
     result = run("powerup_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert abs(float(figures["vbn_error_mv"]) - 1.2) < 0.01
+    assert abs(float(figures["vbp_error_mv"]) - 3.0) < 0.01
     assert figures["powerup_bits_equal"] == "7"
 
 
 def test_powerup_post_fails_without_the_settled_read(tmp_path):
     waves = readsynth.build(readsynth.pattern())
     waves.vectors["xdut.vbn"] = waves.time * 0 + 0.27
+    waves.vectors["xdut.vbp"] = waves.time * 0 + 0.40
     write_wrdata(waves, tmp_path / "powerup.txt")
     assert run("powerup_post.py", tmp_path).returncode == 1
+
+
+def figures_of(result):
+    return dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+
+
+def test_steps_post_counts_equal_bits(tmp_path):
+    bits = readsynth.pattern()
+    other = [line[:] for line in bits]
+    other[2][5] ^= 1
+    other[6][0] ^= 1
+    write_wrdata(readsynth.build(bits), tmp_path / "coarse.txt")
+    write_wrdata(readsynth.build(other), tmp_path / "fine.txt")
+    result = run("steps_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result)["step_bits_equal"] == "62"
+    assert figures_of(result)["step_settled_fine"] == "64"
+
+
+def test_steps_post_fails_without_the_fine_read(tmp_path):
+    write_wrdata(readsynth.build(readsynth.pattern()), tmp_path / "coarse.txt")
+    result = run("steps_post.py", tmp_path)
+    assert result.returncode == 1
+    assert "step_bits_equal" not in result.stdout

@@ -1,7 +1,7 @@
 import pytest
 
 import readsynth
-from vilkey.population import figures, nearest_code, read_plan
+from vilkey.population import figures, nearest_code, read_plan, search_currents
 from vilkey.readout import read_rows
 
 
@@ -64,3 +64,37 @@ def test_single_read_has_no_flips():
     result = figures([(plan[0], read_rows(readsynth.build(readsynth.pattern())))])
     assert "flips_pct" not in result
     assert result["unstable_pct"] == 0
+
+
+def search_log(currents, chosen, skip=None):
+    lines = ["Circuit: vilkey population run"]
+    for code, per_row in currents.items():
+        for row, current in enumerate(per_row):
+            if (code, row) != skip:
+                lines.append(f"search code {code} row {row} current {current:.6e}")
+    lines.append(f"search chosen {chosen}")
+    return "\n".join(lines) + "\n"
+
+
+def test_search_currents_averages_the_rows():
+    currents, chosen = search_currents(search_log({7: [82e-9] * 7 + [90e-9], 8: [79e-9] * 8}, 8))
+    assert currents[7] == pytest.approx(83e-9)
+    assert currents[8] == pytest.approx(79e-9)
+    assert chosen == 8
+
+
+def test_search_currents_needs_every_row():
+    with pytest.raises(ValueError):
+        search_currents(search_log({7: [82e-9] * 8, 8: [79e-9] * 8}, 8, skip=(8, 3)))
+
+
+def test_search_currents_needs_the_choice():
+    text = search_log({8: [79e-9] * 8}, 8).replace("search chosen 8", "")
+    with pytest.raises(ValueError):
+        search_currents(text)
+
+
+def test_search_currents_refuses_a_garbled_row():
+    text = search_log({8: [79e-9] * 8}, 8).replace("row 3 ", "row 11 ")
+    with pytest.raises(ValueError):
+        search_currents(text)

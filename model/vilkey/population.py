@@ -1,6 +1,9 @@
 """Figures of one population run: a macro's trim search and its reads at one corner."""
 
+import re
 from dataclasses import dataclass
+
+from .schedule import ROWS
 
 NOMINAL_VDD = 0.40
 NOMINAL_TEMP = 27.0
@@ -27,6 +30,38 @@ def read_plan(corner_vdd, corner_temp, corner_vddh, process):
                 Condition("low", 0.36, NOMINAL_TEMP, corner_vddh),
                 Condition("high", 0.44, NOMINAL_TEMP, corner_vddh)]
     return [corner]
+
+
+SEARCH_LINE = re.compile(r"^search code (\S+) row (\S+) current (\S+)$")
+CHOSEN_LINE = re.compile(r"^search chosen (\S+)$")
+
+
+def search_currents(log_text):
+    """Mean row current of every code that the trim search measured, and the code that the deck chose.
+
+    Every measured code must have all its rows, and the deck must have said which code it chose."""
+    rows = {}
+    chosen = None
+    for line in log_text.splitlines():
+        words = line.strip()
+        match = SEARCH_LINE.match(words)
+        if match:
+            code, row, current = int(float(match.group(1))), int(match.group(2)), float(match.group(3))
+            if not 0 <= code <= 15 or not 0 <= row < ROWS:
+                raise ValueError(f"trim search line out of range: {words!r}")
+            rows.setdefault(code, {})[row] = current
+            continue
+        match = CHOSEN_LINE.match(words)
+        if match:
+            chosen = int(float(match.group(1)))
+    if not rows:
+        raise ValueError("the trim search measured no code")
+    for code, values in rows.items():
+        if len(values) != ROWS:
+            raise ValueError(f"code {code} has {len(values)} of {ROWS} row currents")
+    if chosen is None:
+        raise ValueError("the trim search did not say which code it chose")
+    return {code: sum(values.values()) / ROWS for code, values in rows.items()}, chosen
 
 
 def nearest_code(currents):

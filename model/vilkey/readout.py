@@ -2,11 +2,10 @@
 
 from dataclasses import dataclass, field
 
+from .schedule import COLUMNS, HIGH_US, ROWS
 from .waveforms import WaveformError
 
-ROWS = 8
-COLUMNS = 8
-READ_TIME = 20e-6
+READ_TIME = HIGH_US * 1e-6
 RAIL_BAND = 0.10
 
 

@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""Figures of the step bench: the same macro read with maximum steps of 200 ns and 20 ns."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+from vilkey.readout import read_rows  # noqa: E402
+from vilkey.waveforms import WaveformError, read_wrdata  # noqa: E402
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        coarse = read_rows(read_wrdata(folder / "coarse.txt"))
+        fine = read_rows(read_wrdata(folder / "fine.txt"))
+    except WaveformError as error:
+        print(f"steps: {error}", file=sys.stderr)
+        return 1
+    equal = sum(a == b for a, b in zip(coarse.bits(), fine.bits()))
+    print(f"word_coarse 0x{coarse.word():016x}")
+    print(f"word_fine 0x{fine.word():016x}")
+    print(f"step_bits_equal = {equal}")
+    print(f"step_settled_fine = {sum(fine.settled())}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
