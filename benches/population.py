@@ -35,20 +35,25 @@ def set_code(variable, vddh=NOMINAL_VDDH):
     return lines
 
 
+# Every row takes the one feed of the PMOS bias block, so the search reads row 0 alone: an operating point
+# of the whole macro costs about 2 s, and eight rows at six codes would double a population run.
+SEARCH_ROWS = (0,)
+
+
 def measure_code():
-    """Each row's current at the code in code_now, one row enabled at a time, from the operating point.
+    """Row currents at the code in code_now, one row enabled at a time, from the operating point.
 
     The operating point is the settled DC current that a tester reads. Sources are changed with alter,
     never alterparam and reset, because every reset expands the whole netlist again."""
     lines = ["setplot const", "let total = 0"]
-    for row in range(ROWS):
+    for row in SEARCH_ROWS:
         lines += [f"alter @ven{row}[pwl] = {level_pwl(NOMINAL_VDDH)}",
                   "op",
                   "let row_now = i(vvssr)",
                   f"echo search code $code_now row {row} current $&row_now",
                   "let const.total = const.total + row_now",
                   f"alter @ven{row}[pwl] = {level_pwl(0)}"]
-    lines += ["let mean_row = const.total / " + str(ROWS),
+    lines += [f"let mean_row = const.total / {len(SEARCH_ROWS)}",
               "let error = abs(mean_row - 80e-9)",
               "if error < $best_error",
               "  set best_error = \"$&error\"",
@@ -146,7 +151,7 @@ def main():
         return 1
 
     try:
-        currents, chosen = search_currents(log_text)
+        currents, chosen = search_currents(log_text, SEARCH_ROWS)
     except ValueError as error:
         print(f"population: {error}", file=sys.stderr)
         return 1

@@ -98,3 +98,11 @@ def test_search_currents_refuses_a_garbled_row():
     text = search_log({8: [79e-9] * 8}, 8).replace("row 3 ", "row 11 ")
     with pytest.raises(ValueError):
         search_currents(text)
+
+
+def test_search_currents_of_row_zero_alone():
+    text = search_log({8: [79e-9], 9: [77e-9]}, 8)
+    currents, chosen = search_currents(text, rows=(0,))
+    assert currents == pytest.approx({8: 79e-9, 9: 77e-9})
+    with pytest.raises(ValueError):
+        search_currents(text)

@@ -36,11 +36,12 @@ SEARCH_LINE = re.compile(r"^search code (\S+) row (\S+) current (\S+)$")
 CHOSEN_LINE = re.compile(r"^search chosen (\S+)$")
 
 
-def search_currents(log_text):
+def search_currents(log_text, rows=range(ROWS)):
     """Mean row current of every code that the trim search measured, and the code that the deck chose.
 
-    Every measured code must have all its rows, and the deck must have said which code it chose."""
-    rows = {}
+    Every measured code must have exactly the given rows, and the deck must have said which code it chose."""
+    wanted = set(rows)
+    measured = {}
     chosen = None
     for line in log_text.splitlines():
         words = line.strip()
@@ -49,19 +50,19 @@ def search_currents(log_text):
             code, row, current = int(float(match.group(1))), int(match.group(2)), float(match.group(3))
             if not 0 <= code <= 15 or not 0 <= row < ROWS:
                 raise ValueError(f"trim search line out of range: {words!r}")
-            rows.setdefault(code, {})[row] = current
+            measured.setdefault(code, {})[row] = current
             continue
         match = CHOSEN_LINE.match(words)
         if match:
             chosen = int(float(match.group(1)))
-    if not rows:
+    if not measured:
         raise ValueError("the trim search measured no code")
-    for code, values in rows.items():
-        if len(values) != ROWS:
-            raise ValueError(f"code {code} has {len(values)} of {ROWS} row currents")
+    for code, values in measured.items():
+        if set(values) != wanted:
+            raise ValueError(f"code {code} has the currents of rows {sorted(values)}, not {sorted(wanted)}")
     if chosen is None:
         raise ValueError("the trim search did not say which code it chose")
-    return {code: sum(values.values()) / ROWS for code, values in rows.items()}, chosen
+    return {code: sum(values.values()) / len(values) for code, values in measured.items()}, chosen
 
 
 def nearest_code(currents):
