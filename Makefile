@@ -8,7 +8,7 @@ LEAVES := vilkey_reference vilkey_pbias vilkey_rowbias vilkey_cell vilkey_shifte
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists venv read test check signoff clean
+.PHONY: all netlists venv read test check signoff crossings clean
 
 all: netlists
 
@@ -42,6 +42,29 @@ signoff: netlists venv
 	signoff run signoff/vilkey.toml
 
 check: test signoff
+
+# block benches at the crossings of the ranges, once, outside CI; every result is kept, failures too
+CROSSINGS := build/crossings
+CROSSING_BENCHES := reference rowbias pbias shifter
+crossings: netlists venv
+	@mkdir -p $(CROSSINGS)
+	for bench in $(CROSSING_BENCHES) cell; do \
+	  samples=$$( [ $$bench = cell ] && echo "--samples 5" ); \
+	  for corner in sf fs; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --at temp=0,70 --at vdd=0.36,0.44 $$samples \
+	      >$(CROSSINGS)/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: signoff sim failed"; \
+	  done; \
+	  for corner in ss_cold_caplow ff_hot_caphigh; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner $$samples \
+	      >$(CROSSINGS)/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: signoff sim failed"; \
+	  done; \
+	done
+	signoff sim benches/crossings.toml shifter --corner fs --at temp=0 --at vdd=0.36 --at vddh=1.98 \
+	  >$(CROSSINGS)/shifter.fs_cold_low_high.log 2>&1 || echo "shifter fs_cold_low_high: signoff sim failed"
+	signoff sim benches/crossings.toml pbias --corner sf --at temp=0 --at vdd=0.36 --samples 5 \
+	  >$(CROSSINGS)/pbias.sf_floor.log 2>&1 || echo "pbias sf_floor: signoff sim failed"
+	grep -H "^row \|^SIGNOFF" $(CROSSINGS)/*.log >$(CROSSINGS)/rows.txt || true
+	@echo "rows in $(CROSSINGS)/rows.txt"
 
 clean:
 	rm -rf build

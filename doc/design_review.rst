@@ -2,9 +2,18 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases
-came from a later reading of the plan and the specification. This table keeps each case that held, what
-was done about it, and the run or row that covers it. Row names are those of ``signoff/vilkey.toml``
-and of the locked limits. A case that is not covered yet points at its line in ``signoff/pending``.
+came from a later reading of the plan and the specification. The first cut was then built, read at every
+corner, and its failures led to a second revision of the plan, which a fresh reviewer read with the
+specification. These tables keep each case that held, what was done about it, and the run or row that
+covers it. Row names are those of ``signoff/vilkey.toml`` and of the locked limits. A case that is not
+covered yet points at its line in ``signoff/pending``.
+
+First round: the first cut
+--------------------------
+
+This table is kept as it stood when the cell was replaced, because it explains the first cut's sizes and
+failures. Where the second revision removed the circuit that a fix lived in (the per-cell PMOS diode, the
+row legs, the equalize switch and its release delay, the step guard), the second table says what replaced it.
 
 .. list-table::
    :header-rows: 1
@@ -119,3 +128,109 @@ and of the locked limits. A case that is not covered yet points at its line in `
      - blocked dout_valid
      - The pull-down is W = 1, L = 0.5 (doc/failures/column-pull-down.rst).
      - read_tt, dout_valid
+
+Second round: the symmetric cell
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 9 22 17
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A per-cell PMOS diode cannot copy its leg at the fast-PMOS corners
+     - the first cut's Mp1 ran at Vsd = 0.006 V at fs, 70 C and 0.36 V at sf, 0 C, and 93.6 to 100% of bits
+       read 1 at ss_cold, ff_hot, sf and fs
+     - blocks flips
+     - Two identical body-coupled halves, so process, supply and temperature reach both nodes alike. No per-cell
+       reference branch.
+     - ones_every_corner, flips, cell_ones_corners
+   * - A release point set by an inverter's threshold does not track the pair's balance
+     - at sf the first inverter's threshold sat 50 to 70 mV below the balance point
+     - blocks ones at skewed corners
+     - No equalize switch and no threshold. Both nodes start at 0 V and the pair decides as the row's NMOS gate
+       line rises.
+     - ones_every_corner
+   * - No fixed PMOS gate voltage biases the halves at every corner
+     - 5 nA per half needed VBP from 0.009 V to 0.55 V
+     - blocks settled
+     - VBP from vilkey_pbias, whose VDDH amplifier holds a replica of four halves at VDD/2. The PMOS is
+       W 10, L 0.35, nf 2, which lifts the floor to 0.146 V at sf, 0 C, 0.36 V.
+     - bias_stability, bias_startup, pbias_vbp_floor (sf, 0 C, 0.36 V under mismatch), pbias_regulation
+   * - The PMOS bodies alone do not saturate the pair
+     - 14 of 40 cells missed the 10% band at tt with the NMOS bodies at 0 V
+     - blocks settled
+     - Both bodies of each half are driven from the other node.
+     - settled, cell_margin
+   * - The NMOS bodies forward-bias the kit's n+ junctions at 0.44 V, 70 C
+     - about 7 nA per minimum junction, which would have added about 100 nA to a row returned through VSSR
+     - blocks row_current at ff_hot
+     - The cells' NMOS return through VSS, and the row current is the current of the row's own diode. The holding
+       current of both states is a row of the cell bench.
+     - row_current, cell_hold
+   * - A decision made at an edge follows the solver
+     - the first cut's word changed between 200 ns and 10 ns maximum steps, and the 5 ns step guard made a read
+       take about 190 s
+     - blocks CI time
+     - The pair decides during the rise of the row's gate line, and both nodes see identical reset switches.
+       The step guard is gone.
+     - read_step (the word at 200 ns and 20 ns maximum steps), read time in the README
+   * - The ss_cold output path misses 20 us
+     - a settled zero's DOUT was still wrong 20 us after enable, and the shifter took 4.2 us
+     - blocks read_corners and dout_valid
+     - The column is driven from a rail-to-rail inverter through a tristate stage, and the shifter was resized
+       for ss_cold and for the fs, 0 C, 0.36 V, 1.98 V crossing.
+     - read_corners, dout_valid, shifter_delay_rise, shifter_delay_fall, crossing runs
+   * - Bodies driven straight from the opposite node leak through VSSR
+     - a settled cell at ff_hot returns about 35 nA, so a row carried by its cells returns about 280 nA
+     - blocks row_current
+     - The row current is taken at the row's mirror input. An 80 nA feed from VDDH enters the enabled row's LVT
+       diode, which returns through VSSR and sets the row's NMOS gate line, and the cells return through VSS.
+     - row_current, row_copy, idle_leakage
+   * - The row current carries the PMOS mismatch
+     - a row of eight settled cells sums eight NMOS and eight PMOS currents, 4.7% a row at 1 sigma
+     - blocks row_current
+     - The cells' mismatch leaves the row current. Every row takes the one FEED of vilkey_pbias, so rows differ
+       only by leakage, and the feed's own error is trimmed.
+     - row_current over 20 macros, trim rows
+   * - The flip budget had no room for the sampling spread
+     - 4.9% planned against 5%, with 0.6 points of binomial spread over 1,280 bits
+     - costs margin on flips
+     - Flips are aimed at 3.5% or less by the symmetric cell. The population's figure is reported as measured.
+     - flips
+   * - The VBP floor leaves no room for the replica's mismatch
+     - VBP was 9 mV at sf, 0 C, 0.36 V with a replica of one half
+     - costs margin on settled at sf cold
+     - Four replica halves and a wider, shorter PMOS. Five samples at sf, 0 C, 0.36 V gave VBP of 0.138 to
+       0.149 V.
+     - pbias_vbp_floor
+   * - A population run per corner would overrun CI (partly wrong)
+     - a corner's 20 macros taken as one process
+     - minor
+     - Each sample is one ngspice process, the trim search reads one operating point a code, and a read takes
+       about a minute of CPU.
+     - read time and CI time in the README
+   * - The feed followed VDDH through the sinks' drain (found here)
+     - without a cascode the row current moved by -7.2% from ss, 27 C, 0.40 V to ss_cold and by +7.0% from ff to
+       ff_hot, which the trim at 0.40 V, 27 C cannot take out
+     - blocks row_current
+     - LVT cascode on the sinks, biased from the replica row diode (doc/failures/pbias-sink-follows-vddh.rst).
+     - pbias_feed, pbias_feed_trim_point, row_current
+   * - The feed cascode has a dead state (found here)
+     - with the supplies just on no copy conducts and the cascode stays off
+     - blocks bias_startup
+     - Start-up device from the PMOS gate line to the sinks' drain (doc/failures/pbias-cascode-start-up.rst).
+     - bias_startup
+   * - The VDD/2 divider was too slow at ss_cold (found here)
+     - 5.5 pA in a W 1, L 3 divider, 178 us of start-up against 150 us
+     - blocks bias_startup
+     - Short, wide divider devices (doc/failures/pbias-divider-slow-cold.rst).
+     - bias_startup
+   * - An idle FEED kicked the bias at every enable (found here)
+     - 26 fC into the row line and 2.6 to 3.3 mV on VBP as the row's cells decide
+     - costs margin on ones and flips
+     - Two stacked diodes clamp an idle FEED near 1.1 V (doc/failures/pbias-idle-feed-kick.rst).
+     - pbias_feed_dump, pbias_enable_kick

@@ -7,30 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -100 80 100 {}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=VBN dir=in}
-L 4 -100 -80 -80 -80 {}
-T {VBN} -75 -86 0 0 0.2 0.2 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=LEG dir=inout}
-L 4 -100 -40 -80 -40 {}
-T {LEG} -75 -46 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=EN dir=in}
-L 4 -100 0 -80 0 {}
-T {EN} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=ENB dir=in}
-L 4 -100 40 -80 40 {}
-T {ENB} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=EQ dir=in}
-L 4 -100 80 -80 80 {}
-T {EQ} -75 74 0 0 0.2 0.2 {}
-B 5 97.5 -82.5 102.5 -77.5 {name=COL dir=out}
-L 4 100 -80 80 -80 {}
-T {COL} 75 -86 0 1 0.2 0.2 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=VDD dir=inout}
-L 4 100 -40 80 -40 {}
-T {VDD} 75 -46 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=VSS dir=inout}
-L 4 100 0 80 0 {}
-T {VSS} 75 -6 0 1 0.2 0.2 {}
-T {@symname} 0 -120 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 105 0 0 0.25 0.25 {hcenter=true}
+L 4 -60 -80 60 -80 {}
+L 4 60 -80 60 80 {}
+L 4 60 80 -60 80 {}
+L 4 -60 80 -60 -80 {}
+L 4 -80 -60 -60 -60 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=VBP dir=in}
+T {VBP} -55 -66 0 0 0.2 0.2 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=VGN dir=in}
+T {VGN} -55 -26 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=EN dir=in}
+T {EN} -55 14 0 0 0.2 0.2 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=ENB dir=in}
+T {ENB} -55 54 0 0 0.2 0.2 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=COL dir=out}
+T {COL} 55 -6 0 1 0.2 0.2 {}
+L 4 0 -100 0 -80 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
+T {VDD} -10 -75 0 0 0.2 0.2 {}
+L 4 0 80 0 100 {}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+T {VSS} -10 60 0 0 0.2 0.2 {}
+T {@symname} -50 -110 0 0 0.25 0.25 {}
+T {@name} -50 85 0 0 0.2 0.2 {}

@@ -480,9 +480,9 @@ C {lab_pin.sym} 180 1080 0 0 {name=p99 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 220 1080 2 1 {name=p100 sig_type=std_logic lab=VSS}
 T {replica row diode, a quarter of W 32} 140 1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1080 0 0 {name=MRP0
-W=10
+W=20
 L=0.35
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -493,15 +493,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 580 1050 2 1 {name=p101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 1050 2 1 {name=p101 sig_type=std_logic lab=VHR}
 C {lab_pin.sym} 580 1110 2 1 {name=p102 sig_type=std_logic lab=M}
 C {lab_pin.sym} 540 1080 0 0 {name=p103 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 580 1080 2 1 {name=p104 sig_type=std_logic lab=M}
 T {cell PMOS half} 500 1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1080 0 0 {name=MRP1
-W=10
+W=20
 L=0.35
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -512,15 +512,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 940 1050 2 1 {name=p105 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 1050 2 1 {name=p105 sig_type=std_logic lab=VHR}
 C {lab_pin.sym} 940 1110 2 1 {name=p106 sig_type=std_logic lab=M}
 C {lab_pin.sym} 900 1080 0 0 {name=p107 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 940 1080 2 1 {name=p108 sig_type=std_logic lab=M}
 T {cell PMOS half} 860 1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 1080 0 0 {name=MRP2
-W=10
+W=20
 L=0.35
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -531,15 +531,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 1050 2 1 {name=p109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1300 1050 2 1 {name=p109 sig_type=std_logic lab=VHR}
 C {lab_pin.sym} 1300 1110 2 1 {name=p110 sig_type=std_logic lab=M}
 C {lab_pin.sym} 1260 1080 0 0 {name=p111 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1300 1080 2 1 {name=p112 sig_type=std_logic lab=M}
 T {cell PMOS half} 1220 1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 1080 0 0 {name=MRP3
-W=10
+W=20
 L=0.35
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -550,15 +550,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1660 1050 2 1 {name=p113 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1660 1050 2 1 {name=p113 sig_type=std_logic lab=VHR}
 C {lab_pin.sym} 1660 1110 2 1 {name=p114 sig_type=std_logic lab=M}
 C {lab_pin.sym} 1620 1080 0 0 {name=p115 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1660 1080 2 1 {name=p116 sig_type=std_logic lab=M}
 T {cell PMOS half} 1580 1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1080 0 0 {name=MRN0
-W=1
+W=2
 L=2
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -575,9 +575,9 @@ C {lab_pin.sym} 1980 1080 0 0 {name=p119 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 2020 1080 2 1 {name=p120 sig_type=std_logic lab=M}
 T {cell NMOS half} 1940 1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MRN1
-W=1
+W=2
 L=2
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -594,9 +594,9 @@ C {lab_pin.sym} 180 1300 0 0 {name=p123 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 220 1300 2 1 {name=p124 sig_type=std_logic lab=M}
 T {cell NMOS half} 140 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1300 0 0 {name=MRN2
-W=1
+W=2
 L=2
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -613,9 +613,9 @@ C {lab_pin.sym} 540 1300 0 0 {name=p127 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 580 1300 2 1 {name=p128 sig_type=std_logic lab=M}
 T {cell NMOS half} 500 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1300 0 0 {name=MRN3
-W=1
+W=2
 L=2
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -809,3 +809,49 @@ C {opin.sym} 40 320 0 0 {name=p1002 lab=VBP}
 C {iopin.sym} 40 380 0 0 {name=p1003 lab=VDD}
 C {iopin.sym} 40 440 0 0 {name=p1004 lab=VDDH}
 C {iopin.sym} 40 500 0 0 {name=p1005 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5560 3600 0 0 {name=MRH0
+W=6
+L=0.35
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 5580 3570 5580 3550 {lab=VDD}
+C {devices/lab_pin.sym} 5580 3550 3 0 {name=l901 sig_type=std_logic lab=VDD}
+N 5540 3600 5520 3600 {lab=VSS}
+C {devices/lab_pin.sym} 5520 3600 0 0 {name=l902 sig_type=std_logic lab=VSS}
+N 5580 3630 5580 3650 {lab=VHR}
+C {devices/lab_pin.sym} 5580 3650 1 0 {name=l903 sig_type=std_logic lab=VHR}
+N 5580 3600 5600 3600 {lab=VDD}
+C {devices/lab_pin.sym} 5600 3600 0 1 {name=l904 sig_type=std_logic lab=VDD}
+T {copy of the cell's header, one for every two halves} 5620 3620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5920 3600 0 0 {name=MRH1
+W=6
+L=0.35
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 5940 3570 5940 3550 {lab=VDD}
+C {devices/lab_pin.sym} 5940 3550 3 0 {name=l905 sig_type=std_logic lab=VDD}
+N 5900 3600 5880 3600 {lab=VSS}
+C {devices/lab_pin.sym} 5880 3600 0 0 {name=l906 sig_type=std_logic lab=VSS}
+N 5940 3630 5940 3650 {lab=VHR}
+C {devices/lab_pin.sym} 5940 3650 1 0 {name=l907 sig_type=std_logic lab=VHR}
+N 5940 3600 5960 3600 {lab=VDD}
+C {devices/lab_pin.sym} 5960 3600 0 1 {name=l908 sig_type=std_logic lab=VDD}
+T {copy of the cell's header, one for every two halves} 5980 3620 0 0 0.2 0.2 {}
