@@ -57,7 +57,9 @@ xdut vdd vddh 0 vssr iref trim0 trim1 trim2 trim3
 def main():
     trims = []
     for bit in range(4):
-        trims += [f"vtrim{bit} trim{bit}_drive 0 dc {{trim{bit} * vddh}}", f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
+        level = f"{{trim{bit} * vddh}}"
+        trims += [f"vtrim{bit} trim{bit}_drive 0 dc {level} pwl(0 {level} 1 {level})",
+                  f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
     enables = []
     for row in range(ROWS):
         enables += [f"ven{row} row_en{row}_drive 0 pwl({pwl(enable_points(row, '{vddh}'))})",

@@ -31,35 +31,34 @@ def set_code(variable, vddh=NOMINAL_VDDH):
     lines = [f"let bit{bit} = floor({variable} / {2 ** bit}) - 2 * floor({variable} / {2 ** (bit + 1)})"
              for bit in range(4)]
     lines += [f"let level{bit} = bit{bit} * {vddh}" for bit in range(4)]
-    lines += [f"alter vtrim{bit} dc = $&level{bit}" for bit in range(4)]
+    lines += [f"alter @vtrim{bit}[pwl] = [ 0 $&level{bit} 1 $&level{bit} ]" for bit in range(4)]
     return lines
 
 
-# Every row takes the one feed of the PMOS bias block, so the search reads row 0 alone: an operating point
-# of the whole macro costs about 2 s, and eight rows at six codes would double a population run.
-SEARCH_ROWS = (0,)
+# Every row takes the one feed of the PMOS bias block, so the search reads row 0 alone.
+SEARCH_ROW = 0
+SEARCH_ENABLE_US = 1.0
+SEARCH_WINDOW_US = (6.0, 8.0)
 
 
 def measure_code():
-    """Row currents at the code in code_now, one row enabled at a time, from the operating point.
+    """Row 0's current at the code in code_now.
 
-    The operating point is the settled DC current that a tester reads. Sources are changed with alter,
-    never alterparam and reset, because every reset expands the whole netlist again."""
-    lines = ["setplot const", "let total = 0"]
-    for row in SEARCH_ROWS:
-        lines += [f"alter @ven{row}[pwl] = {level_pwl(NOMINAL_VDDH)}",
-                  "op",
-                  "let row_now = i(vvssr)",
-                  f"echo search code $code_now row {row} current $&row_now",
-                  "let const.total = const.total + row_now",
-                  f"alter @ven{row}[pwl] = {level_pwl(0)}"]
-    lines += [f"let mean_row = const.total / {len(SEARCH_ROWS)}",
-              "let error = abs(mean_row - 80e-9)",
-              "if error < $best_error",
-              "  set best_error = \"$&error\"",
-              "  set best_code = \"$code_now\"",
-              "end"]
-    return lines
+    The row is enabled for a short transient and its current averaged once the row line has settled
+    (row_line_settle holds that to 2 us). Each transient starts from the operating point of the new code,
+    so VBN, which takes tens of microseconds to follow a code step, is settled. An operating point with
+    the row enabled would leave its cells and shifters at their balance, which ngspice solves slowly."""
+    start = SEARCH_ENABLE_US
+    begin, end = SEARCH_WINDOW_US
+    return [f"alter @ven{SEARCH_ROW}[pwl] = [ 0 0 {start:g}u 0 {start + 0.01:g}u {NOMINAL_VDDH} 1 {NOMINAL_VDDH} ]",
+            f"tran 100n {end:g}u",
+            f"meas tran row_now avg i(vvssr) from={begin:g}u to={end:g}u",
+            f"echo search code $code_now row {SEARCH_ROW} current $&row_now",
+            "let error = abs(row_now - 80e-9)",
+            "if error < $best_error",
+            "  set best_error = \"$&error\"",
+            "  set best_code = \"$code_now\"",
+            "end"]
 
 
 def search_script():
@@ -78,7 +77,7 @@ def search_script():
               "  let code = floor(($low + $high) / 2)",
               "  set code_now = \"$&code\""]
     lines += ["  " + line for line in set_code("code") + measure_code()]
-    lines += ["  if mean_row > 80e-9",
+    lines += ["  if row_now > 80e-9",
               "    let next = $code_now + 1",
               "    set low = \"$&next\"",
               "  else",
@@ -151,7 +150,7 @@ def main():
         return 1
 
     try:
-        currents, chosen = search_currents(log_text, SEARCH_ROWS)
+        currents, chosen = search_currents(log_text, (SEARCH_ROW,))
     except ValueError as error:
         print(f"population: {error}", file=sys.stderr)
         return 1

@@ -395,3 +395,26 @@ C {ipin.sym} -100 380 0 0 {name=p4 lab=ENB}
 C {opin.sym} -100 440 0 0 {name=p5 lab=COL}
 C {iopin.sym} -100 500 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -100 560 0 0 {name=p7 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 3000 0 0 {name=MKU
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 6020 2970 6020 2950 {lab=UP}
+C {devices/lab_pin.sym} 6020 2950 3 0 {name=l901 sig_type=std_logic lab=UP}
+N 5980 3000 5960 3000 {lab=ENB}
+C {devices/lab_pin.sym} 5960 3000 0 0 {name=l902 sig_type=std_logic lab=ENB}
+N 6020 3030 6020 3050 {lab=VSS}
+C {devices/lab_pin.sym} 6020 3050 1 0 {name=l903 sig_type=std_logic lab=VSS}
+N 6020 3000 6040 3000 {lab=VSS}
+C {devices/lab_pin.sym} 6040 3000 0 1 {name=l904 sig_type=std_logic lab=VSS}
+T {holds the pull-up stack's top at 0 V in an idle cell, so the idle stack does not float and still leaks through two devices} 6060 3020 0 0 0.2 0.2 {}
