@@ -16,6 +16,7 @@ from vilkey.readout import read_rows  # noqa: E402
 from vilkey.schedule import READ_STOP_US, ROWS, enable_points, pwl  # noqa: E402
 from vilkey.waveforms import WaveformError, read_wrdata  # noqa: E402
 
+
 def environment(name):
     value = os.environ.get(name)
     if value is None:
@@ -42,7 +43,7 @@ SEARCH_WINDOW_US = (6.0, 8.0)
 
 
 def measure_code():
-    """Row 0's current at the code in code_now.
+    """Row 0's current at the code in code_now, kept as the best code when it is the nearest so far.
 
     The row is enabled for a short transient and its current averaged once the row line has settled
     (row_line_settle holds that to 2 us). Each transient starts from the operating point of the new code,
@@ -62,35 +63,51 @@ def measure_code():
 
 
 def search_script():
-    """Binary search for the first code at or below the target, then the codes on both sides of it."""
+    """Walk from code 8 towards 80 nA, one code a step, until the current crosses the target or a code
+    runs out; the nearer of the last two codes is chosen.
+
+    The current falls by one trim step a code, and a macro's nearest code lies within a few codes of 8, so
+    the walk measures two to four codes where a binary search measures six. Each measurement costs an
+    operating point of the whole macro. The walk is bounded to 16 steps."""
     lines = ["* trim search at 0.40 V, 27 C",
              f"alter vvdd dc = {NOMINAL_VDD}",
              f"alter vvddh dc = {NOMINAL_VDDH}",
              f"option temp = {NOMINAL_TEMP}"]
     lines += [f"alter @ven{row}[pwl] = {level_pwl(0)}" for row in range(ROWS)]
-    lines += ["set low = 0",
-              "set high = 15",
+    lines += ["set code_now = 8",
+              "set last_sign = 0",
+              "set steps = 0",
+              "set walking = 1",
               "set best_code = -1",
-              "set best_error = 1"]
-    # vectors live in the plot of the last analysis, so the code travels in a variable
-    lines += ["while $low < $high",
-              "  let code = floor(($low + $high) / 2)",
-              "  set code_now = \"$&code\""]
+              "set best_error = 1",
+              "while $walking > 0",
+              "  let code = $code_now"]
     lines += ["  " + line for line in set_code("code") + measure_code()]
     lines += ["  if row_now > 80e-9",
-              "    let next = $code_now + 1",
-              "    set low = \"$&next\"",
+              "    set sign = 1",
               "  else",
-              "    set high = \"$code_now\"",
+              "    set sign = -1",
               "  end",
-              "end"]
-    for offset in (0, -1):
-        lines += [f"let code = $low + ({offset})",
-                  "set code_now = \"$&code\"",
-                  "if code >= 0"]
-        lines += ["  " + line for line in set_code("code") + measure_code()]
-        lines += ["end"]
-    lines += ["echo search chosen $best_code"]
+              "  let crossed = $last_sign * $sign",
+              "  let next = $code_now + $sign",
+              "  let count = $steps + 1",
+              "  set steps = \"$&count\"",
+              "  set last_sign = $sign",
+              "  set code_now = \"$&next\"",
+              "  if crossed < 0",
+              "    set walking = 0",
+              "  end",
+              "  if next < 0",
+              "    set walking = 0",
+              "  end",
+              "  if next > 15",
+              "    set walking = 0",
+              "  end",
+              "  if count >= 16",
+              "    set walking = 0",
+              "  end",
+              "end",
+              "echo search chosen $best_code"]
     return lines
 
 
@@ -154,7 +171,7 @@ def main():
     except ValueError as error:
         print(f"population: {error}", file=sys.stderr)
         return 1
-    if len(currents) < 3:
+    if len(currents) < 2:
         print(f"population: the trim search measured only codes {sorted(currents)}", file=sys.stderr)
         return 1
     code = nearest_code(currents)

@@ -28,6 +28,8 @@ def main():
         return 1
     print(f"vbn_error_mv = {abs(vbn_settled - vbn_early) * 1e3:.3f}")
     print(f"vbp_error_mv = {abs(vbp_settled - vbp_early) * 1e3:.3f}")
+    print(f"vbn_v = {vbn_settled:.6f}")
+    print(f"vbp_v = {vbp_settled:.6f}")
     print(f"powerup_bits_equal = {sum(a == b for a, b in zip(early.bits, settled.bits))}")
     print(f"powerup_settled = {sum(early.settled)}")
     return 0

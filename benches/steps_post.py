@@ -16,6 +16,7 @@ def main():
     try:
         coarse = read_rows(read_wrdata(folder / "coarse.txt"))
         fine = read_rows(read_wrdata(folder / "fine.txt"))
+        valid = [read.dout_valid_time() for read in (coarse, fine)]
     except WaveformError as error:
         print(f"steps: {error}", file=sys.stderr)
         return 1
@@ -24,6 +25,8 @@ def main():
     print(f"word_fine 0x{fine.word():016x}")
     print(f"step_bits_equal = {equal}")
     print(f"step_settled_fine = {sum(fine.settled())}")
+    print(f"dout_valid_coarse_us = {valid[0] * 1e6:.3f}")
+    print(f"dout_valid_fine_us = {valid[1] * 1e6:.3f}")
     return 0
 
 

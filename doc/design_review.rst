@@ -234,3 +234,48 @@ Second round: the symmetric cell
      - costs margin on ones and flips
      - Two stacked diodes clamp an idle FEED near 1.1 V (doc/failures/pbias-idle-feed-kick.rst).
      - pbias_feed_dump, pbias_enable_kick
+   * - The high node sagged under the other half's junctions at ff_hot (found here)
+     - with NMOS W 1 the high node held only 0.3 to 3.5 nA within its band
+     - blocks settled at ff_hot
+     - NMOS W 2 in four narrow fingers and PMOS W 20, nf 4 (doc/failures/cell-high-node-junctions.rst).
+     - cell_hold, cell_margin at ff_hot
+   * - A narrow header moved the cell off the replica's balance (found here)
+     - a W 1 header dropped 14 mV at ss_cold, so the cell balanced at 150 mV against the replica's 180 mV
+     - costs margin on ones and settling
+     - Header W 6, and the replica carries one header copy for every two halves
+       (doc/failures/cell-header-drop.rst).
+     - cell_ones, cell_settle, pbias_regulation
+   * - Near-balanced cells settled late at ss_cold (found here)
+     - the slowest of 160 cells took 18 to 20 us
+     - blocks settled
+     - The larger halves bring the time constant to 1.44 us (doc/failures/cell-slow-decision.rst).
+     - cell_settle, settled
+   * - The column driver leaked at the fast-PMOS corners (found here)
+     - a zero column could not fall at fs, and rising columns were 3 to 8 us late at ss_cold
+     - blocks dout_valid
+     - Stacked pull-up with the enable switch at VDD, W 8 pull-down (doc/failures/cell-column-driver.rst). At
+       fs, 0.36 V the zero column still floats up (doc/failures/cell-column-low-fs-low-supply.rst).
+     - cell_column, cell_column_lag, crossing runs; pending: crossing-fs-low-supply
+   * - Floating nodes of idle column drivers stalled the macro's operating point (found here)
+     - at ff the population bench spent over ten minutes on one operating point
+     - blocks CI time
+     - A keeper holds the top of each idle pull-up stack at 0 V (doc/failures/cell-idle-driver-floats.rst).
+     - CI time in the README
+   * - The shifter's falling delay followed the column's slope at ss_cold (found here)
+     - 4.6 us against 2 us
+     - blocks shifter_delay_fall
+     - Input devices with their wells on the input, smallest input devices
+       (doc/failures/shifter-cold-fall-slope.rst).
+     - shifter_delay_fall, shifter_delay_rise
+   * - The shifter's input inverter trips early at the fast-PMOS corners (found here)
+     - the falling delay is negative at fs, 0 C, 0.36 V
+     - costs margin on dout_valid at a crossing
+     - A slow 1.8 V stage before the output buffer covers the five corners
+       (doc/failures/shifter-trip-skew.rst). The fs, 0 C, 0.36 V case is open.
+     - shifter rows; pending: crossing-fs-low-supply
+   * - A slow ramp at the shifter's input makes its writes alternate (found here)
+     - a 10 us input ramp gives one extra output pulse at tt and six at ff_hot
+     - costs margin on dout_valid
+     - Open (doc/failures/shifter-slow-ramp-toggle.rst). In the macro the column follows its cell's tristate
+       stage, whose input is a rail-to-rail inverter, and the read bench finds every DOUT valid at every corner.
+     - read_corners, dout_valid; pending: shifter-slow-ramp

@@ -71,6 +71,7 @@ def test_powerup_post_compares_row_zero(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert abs(float(figures["vbn_error_mv"]) - 1.2) < 0.01
     assert abs(float(figures["vbp_error_mv"]) - 3.0) < 0.01
+    assert abs(float(figures["vbp_v"]) - 0.4) < 1e-6
     assert figures["powerup_bits_equal"] == "7"
 
 
@@ -97,6 +98,7 @@ def test_steps_post_counts_equal_bits(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures_of(result)["step_bits_equal"] == "62"
     assert figures_of(result)["step_settled_fine"] == "64"
+    assert abs(float(figures_of(result)["dout_valid_fine_us"]) - 3.0) < 0.1
 
 
 def test_steps_post_fails_without_the_fine_read(tmp_path):

@@ -21,7 +21,7 @@ shifter-fs-lvt-pmos-leakage.rst, now in the cell's driver.
 
 Fix
 ---
-Not fixed here, because the driver belongs to the cell. With the data PMOS at L 0.75 (1.5 nA at fs, 27 C)
-the column falls at every fs case in a scratch copy of the bench. The cell has since changed its driver
-(cell-column-driver.rst), and with that driver the shifter meets its rows at all five corners in a scratch
-copy. The bench keeps the stand-in until the cell settles.
+The driver belongs to the cell, which has since changed it (cell-column-driver.rst): a W 8, L 0.5 pull-down,
+and a pull-up of three W 3, L 0.35 LVT PMOS in series, two of them on the data gate. The bench now drives
+the column with that driver and seven idle copies of it, and the shifter meets its rows at all five corners
+(``signoff sim signoff/vilkey.toml shifter``, schematic). The fs crossings are recorded in doc/crossings.rst.
