@@ -147,9 +147,8 @@ def deck(header, netlist, plan):
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
-    process = environment("SIGNOFF_PROCESS")
     plan = read_plan(float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")),
-                     float(environment("SIGNOFF_VDDH")), process)
+                     float(environment("SIGNOFF_VDDH")))
 
     deck_path = folder / "population.sp"
     deck_path.write_text(deck(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), plan))

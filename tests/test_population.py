@@ -17,10 +17,9 @@ def test_nearest_code_needs_a_measurement():
 
 
 def test_read_plans():
-    assert [c.name for c in read_plan(0.40, 27, 1.8, "tt")] == ["corner", "low", "high"]
-    assert [c.name for c in read_plan(0.36, 0, 1.62, "ss")] == ["corner", "nominal"]
-    assert [c.name for c in read_plan(0.40, 27, 1.8, "fs")] == ["corner"]
-    plan = read_plan(0.44, 70, 1.98, "ff")
+    assert [c.name for c in read_plan(0.40, 27, 1.8)] == ["corner"]
+    assert [c.name for c in read_plan(0.36, 0, 1.62)] == ["corner", "nominal"]
+    plan = read_plan(0.44, 70, 1.98)
     assert (plan[0].vdd, plan[0].temp, plan[1].vdd, plan[1].temp) == (0.44, 70, 0.40, 27)
 
 
@@ -36,34 +35,20 @@ def test_figures_known_answer():
     bits = [[1, 0, 0, 0, 0, 0, 0, 0] for _ in range(8)]
     corner = read_rows(readsynth.build(bits, row_current=78e-9, rail_current=300e-9))
     nominal = read_rows(readsynth.build(flip(bits, 3)))
-    plan = read_plan(0.36, 0, 1.62, "ss")
+    plan = read_plan(0.36, 0, 1.62)
     result = figures([(plan[0], corner), (plan[1], nominal)])
     assert result["ones_pct"] == pytest.approx(12.5)
     assert result["settled_pct"] == pytest.approx(100)
     assert result["flips_pct"] == pytest.approx(300 / 64)
-    assert result["unstable_pct"] == pytest.approx(300 / 64)
     assert result["row_current_na"] == pytest.approx([78] * 8)
     assert result["rail_current_na"] == pytest.approx([300] * 8)
 
 
-@pytest.mark.parametrize("order", [(1, 5), (5, 1)])
-def test_tt_flips_take_the_worse_supply(order):
-    bits = readsynth.pattern()
-    plan = read_plan(0.40, 27, 1.8, "tt")
-    reads = [(plan[0], read_rows(readsynth.build(bits)))]
-    for condition, count in zip(plan[1:], order):
-        reads.append((condition, read_rows(readsynth.build(flip(bits, count)))))
-    result = figures(reads)
-    assert result["flips_pct"] == pytest.approx(500 / 64)
-    # the single flip is one of the five, so five cells disagree
-    assert result["unstable_pct"] == pytest.approx(500 / 64)
-
-
 def test_single_read_has_no_flips():
-    plan = read_plan(0.40, 27, 1.8, "sf")
+    plan = read_plan(0.40, 27, 1.8)
     result = figures([(plan[0], read_rows(readsynth.build(readsynth.pattern())))])
     assert "flips_pct" not in result
-    assert result["unstable_pct"] == 0
+    assert "unstable_pct" not in result
 
 
 def search_log(currents, chosen, skip=None):

@@ -19,17 +19,16 @@ class Condition:
     vddh: float
 
 
-def read_plan(corner_vdd, corner_temp, corner_vddh, process):
-    """The reads of one run; the first one listed is the corner's own read."""
+def read_plan(corner_vdd, corner_temp, corner_vddh):
+    """The reads of one run; the first one listed is the corner's own read.
+
+    A corner away from 0.40 V, 27 C is also read there, for its flips. The reads at 0.36 and 0.44 V at
+    typical, which the unstable fraction needs, are left out: each read costs about three minutes of CPU."""
     corner = Condition("corner", corner_vdd, corner_temp, corner_vddh)
     nominal = (abs(corner_vdd - NOMINAL_VDD) < 1e-6 and abs(corner_temp - NOMINAL_TEMP) < 1e-6)
-    if not nominal:
-        return [corner, Condition("nominal", NOMINAL_VDD, NOMINAL_TEMP, NOMINAL_VDDH)]
-    if process == "tt":
-        return [corner,
-                Condition("low", 0.36, NOMINAL_TEMP, corner_vddh),
-                Condition("high", 0.44, NOMINAL_TEMP, corner_vddh)]
-    return [corner]
+    if nominal:
+        return [corner]
+    return [corner, Condition("nominal", NOMINAL_VDD, NOMINAL_TEMP, NOMINAL_VDDH)]
 
 
 SEARCH_LINE = re.compile(r"^search code (\S+) row (\S+) current (\S+)$")
@@ -89,20 +88,8 @@ def figures(reads):
         "row_current_na": [row.row_current * 1e9 for row in corner_read.rows],
         "rail_current_na": [row.rail_current * 1e9 for row in corner_read.rows],
     }
-
-    reference = [read for condition, read in reads if condition.name in ("nominal",)]
+    reference = [read for condition, read in reads if condition.name == "nominal"]
     if reference:
         differ = sum(1 for a, b in zip(bits, reference[0].bits()) if a != b)
         result["flips_pct"] = percent(differ, cells)
-    elif len(reads) > 1:
-        result["flips_pct"] = max(percent(sum(1 for a, b in zip(bits, read.bits()) if a != b), cells)
-                                  for _, read in reads[1:])
-
-    unstable = 0
-    for index in range(cells):
-        values = {read.bits()[index] for _, read in reads}
-        settled = all(read.settled()[index] for _, read in reads)
-        if len(values) > 1 or not settled:
-            unstable += 1
-    result["unstable_pct"] = percent(unstable, cells)
     return result
