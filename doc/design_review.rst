@@ -210,9 +210,10 @@ Second round: the symmetric cell
    * - A population run per corner would overrun CI (partly wrong)
      - a corner's 20 macros taken as one process
      - minor
-     - Each sample is one ngspice process, the trim search reads one operating point a code, and a read takes
-       about a minute of CPU.
-     - read time and CI time in the README
+     - Each sample is one ngspice process, and the trim search walks from code 8 with a short transient a code.
+       A read still takes about 190 s of CPU, so the population reads only each corner and its 0.40 V, 27 C
+       point, and the 0.36 and 0.44 V reads at typical that the unstable stretch row needs are left out.
+     - read time and CI time in the README; pending: vilkey-read-cpu, unstable-not-read
    * - The feed followed VDDH through the sinks' drain (found here)
      - without a cascode the row current moved by -7.2% from ss, 27 C, 0.40 V to ss_cold and by +7.0% from ff to
        ff_hot, which the trim at 0.40 V, 27 C cannot take out
