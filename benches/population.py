@@ -32,29 +32,24 @@ def set_code(variable, vddh=NOMINAL_VDDH):
     lines = [f"let bit{bit} = floor({variable} / {2 ** bit}) - 2 * floor({variable} / {2 ** (bit + 1)})"
              for bit in range(4)]
     lines += [f"let level{bit} = bit{bit} * {vddh}" for bit in range(4)]
+    # an operating point takes a source's dc value and a transient its PWL, so both are set
+    lines += [f"alter vtrim{bit} dc = $&level{bit}" for bit in range(4)]
     lines += [f"alter @vtrim{bit}[pwl] = [ 0 $&level{bit} 1 $&level{bit} ]" for bit in range(4)]
     return lines
 
 
 # Every row takes the one feed of the PMOS bias block, so the search reads row 0 alone.
 SEARCH_ROW = 0
-SEARCH_ENABLE_US = 1.0
-SEARCH_WINDOW_US = (6.0, 8.0)
 
 
 def measure_code():
-    """Row 0's current at the code in code_now, kept as the best code when it is the nearest so far.
-
-    The row is enabled for a short transient and its current averaged once the row line has settled
-    (row_line_settle holds that to 2 us). Each transient starts from the operating point of the new code,
-    so VBN, which takes tens of microseconds to follow a code step, is settled. An operating point with
-    the row enabled would leave its cells and shifters at their balance, which ngspice solves slowly."""
-    start = SEARCH_ENABLE_US
-    begin, end = SEARCH_WINDOW_US
-    return [f"alter @ven{SEARCH_ROW}[pwl] = [ 0 0 {start:g}u 0 {start + 0.01:g}u {NOMINAL_VDDH} 1 {NOMINAL_VDDH} ]",
-            f"tran 100n {end:g}u",
-            f"meas tran row_now avg i(vvssr) from={begin:g}u to={end:g}u",
+    """Row 0's current at the code in code_now from the operating point, the settled DC current that a
+    tester reads, kept as the best code when it is the nearest so far."""
+    return [f"alter @ven{SEARCH_ROW}[pwl] = {level_pwl(NOMINAL_VDDH)}",
+            "op",
+            "let row_now = i(vvssr)",
             f"echo search code $code_now row {SEARCH_ROW} current $&row_now",
+            f"alter @ven{SEARCH_ROW}[pwl] = {level_pwl(0)}",
             "let error = abs(row_now - 80e-9)",
             "if error < $best_error",
             "  set best_error = \"$&error\"",

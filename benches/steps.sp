@@ -1,4 +1,4 @@
-* vilkey read at two maximum steps: the word must not follow the solver
+* vilkey read at maximum steps of 200 ns and 50 ns: the word must not follow the solver
 
 .param trim0 = 0 trim1 = 0 trim2 = 0 trim3 = 1
 .include $ROOT/benches/stimulus.sp
@@ -11,7 +11,7 @@ option klu
 tran 200n $&read_stop
 wrdata coarse.txt all
 destroy all
-tran 20n $&read_stop 0 20n
+tran 50n $&read_stop 0 50n
 wrdata fine.txt all
 .endc
 .end

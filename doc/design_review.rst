@@ -177,7 +177,7 @@ Second round: the symmetric cell
      - blocks CI time
      - The pair decides during the rise of the row's gate line, and both nodes see identical reset switches.
        The step guard is gone.
-     - read_step (the word at 200 ns and 20 ns maximum steps), read time in the README
+     - read_step (the word at 200 ns and 50 ns maximum steps in CI, and at 20 ns in a run here), read time in the README
    * - The ss_cold output path misses 20 us
      - a settled zero's DOUT was still wrong 20 us after enable, and the shifter took 4.2 us
      - blocks read_corners and dout_valid
@@ -210,7 +210,7 @@ Second round: the symmetric cell
    * - A population run per corner would overrun CI (partly wrong)
      - a corner's 20 macros taken as one process
      - minor
-     - Each sample is one ngspice process, and the trim search walks from code 8 with a short transient a code.
+     - Each sample is one ngspice process, and the trim search walks from code 8, one operating point a code.
        A read still takes about 190 s of CPU, so the population reads only each corner and its 0.40 V, 27 C
        point, and the 0.36 and 0.44 V reads at typical that the unstable stretch row needs are left out.
      - read time and CI time in the README; pending: vilkey-read-cpu, unstable-not-read

@@ -19,7 +19,8 @@ step, which is as large as a trim step.
 Fix
 ---
 
-The search is a binary search again, and each code is read from a short transient (row 0 enabled at 1 us,
-averaged from 6 to 8 us) whose operating point already holds the new code, so VBN starts settled. That needs
-an operating point per code, which became cheap once the idle column drivers stopped floating
-(cell-idle-driver-floats.rst).
+Each code is read from its own operating point with row 0 enabled, so VBN is settled by construction. The
+search walks from code 8 one code at a time until the current crosses 80 nA, which takes two or three
+operating points. That became affordable once the idle column drivers stopped floating
+(cell-idle-driver-floats.rst): an operating point of the whole macro then converges by gmin stepping in
+about 15 s.

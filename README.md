@@ -4,56 +4,93 @@ vilkey is a 64-bit weak physical unclonable function, a SKY130 hard macro that g
 sensor patch its chip ID and key seed. It runs from a 0.4 V rail, reads one row of eight bits at a time and
 level-shifts the row to 1.8 V outputs. Each bit is a body-driven feedback cell after the 0.3 V weak PUF of
 Della Sala et al. (Exploiting Body-Driven Feedbacks in Physical Unclonable Functions for Ultra Low Voltage,
-Ultra Low Power Applications, sections III and IV): a complementary current mirror compares two nominally
-equal currents, and the cell's first inverter drives the output pair's bodies so that the mismatch offset
-regenerates until both internal nodes sit at the rails.
+Ultra Low Power Applications, sections III and IV): two identical halves, each an LVT PMOS over an LVT NMOS,
+whose bodies are driven from the other half's node, so that the mismatch between the halves regenerates
+until the two nodes sit at opposite rails.
 
 ```
-             TRIM[3:0]              ROW_EN[7:0]
-                 |                      |
- IREF 20 nA -> reference --VBN--> row bias mirror x8 --8 legs of 10 nA--> array 8 x 8 (2 x 2 tiles of 4 x 4)
-               (LVT NMOS diode,   (LVT NMOS legs behind                    |   COL[7:0], 0.4 V
-                binary trim)       1.8 V switches, EN/ENB/EQ)   VSSR       v
-                                                                   level shifter x8 --> DOUT[7:0], 1.8 V
+             TRIM[3:0]                                     ROW_EN[7:0]
+                 |                                             |
+ IREF 20 nA -> reference --VBN--> PMOS bias and feed --FEED--> row bias mirror x8 --VGN, EN, ENB--+
+               (LVT NMOS diode,   (replica of 4 halves,        (drivers, feed switch,           |
+                binary trim)       VDDH amplifier)              LVT row diode to VSSR)          v
+                                          |                                            array 8 x 8
+                                          +--------------------VBP-------------------> (2 x 2 tiles of 4 x 4)
+                                                                                            | COL[7:0], 0.4 V
+                                                                                            v
+                                                                 level shifter x8 --> DOUT[7:0], 1.8 V
 ```
+
+## How it works
+
+A disabled row holds both nodes of each of its cells at 0 V and cuts the cells' PMOS from VDD. When ROW_EN
+rises, the row's drivers release the resets, turn the headers on and switch FEED, an 80 nA copy of the
+trimmed reference current, into the row's LVT diode, which returns through VSSR and sets the row's NMOS gate
+line VGN. Both nodes of a cell charge through the PMOS halves, and as VGN rises over about a microsecond the
+NMOS halves pull them back towards the pair's balance point, where whichever node falls first pulls the other
+half's bodies down and loses. No equalize switch and no inverter threshold take part, so process, supply and
+temperature reach both halves alike and only mismatch picks the bit.
+
+The PMOS gate line VBP comes from an always-on loop: an amplifier supplied from VDDH holds the midpoint of a
+replica of four cell halves (with their headers) at VDD/2. VBP therefore follows the LVT PMOS over the corners,
+from about 0.15 V at sf, 0 C, 0.36 V to 0.73 V, above VDD, at fs, 70 C, 0.44 V. The row current is the
+current of the enabled row's own diode, so the cells' mismatch and the forward-biased junctions of settled
+cells (whose bodies sit a whole supply from their sources) return through VSS and stay out of it.
+
+Each cell drives its column through an output inverter on A and a tristate stage, with an identical dummy
+inverter and load on B. The level shifter keeps its state on one latch node, held by current-limited keepers
+and written by two LVT input detectors, one for each edge.
+
+| Pin | Level | Function |
+|---|---|---|
+| VDD | 0.4 V (0.36 to 0.44 V) | cells, replica, shifter inputs |
+| VDDH | 1.8 V | drivers, feed, bias amplifier, shifters |
+| VSS | 0 V | substrate and common return |
+| VSSR | 0 V | return of the enabled row's diode, so the tester reads the row current as I(VSSR) |
+| IREF | about 0.2 to 0.3 V | 20 nA bench current into the reference |
+| TRIM[3:0] | 1.8 V | static trim code, 8 is nominal |
+| ROW_EN[7:0] | 1.8 V | one-hot row enable |
+| DOUT[7:0] | 1.8 V | bit of column c of the enabled row |
+
+A read holds TRIM static, raises one ROW_EN for 20 us and drops it for at least 2 us before the next enable.
+DOUT must be sampled 20 us after the enable edge. Bit k of the word is row k div 8, column k mod 8. After
+power-up, VDD, VDDH, IREF and TRIM must be stable for 200 us before the first ROW_EN: the bias loop takes up to
+107 us to settle within 2 mV (bias_startup at ss_cold, pbias bench, schematic), and the power-up bench reads
+row 0 after that wait.
 
 ## Results
 
-All figures below come from transistor-level simulation of the schematic (leaf netlists from xschem, no
-layout yet), in the CI run of `.ci/run` on a clean clone of commit 5130f17, unless a row says otherwise.
-Population figures are over 20 fixed-seed macros at each corner. Nothing here comes from the model or an
-extracted layout, because neither exists yet.
+The whole of `.ci/run` was started on a clean clone of commit fe3d6b3 at the end of the work and had not
+finished when these figures were written (see CI time below). The figures are therefore from runs of
+`signoff sim signoff/vilkey.toml BENCH --corner CORNER` on this tree during the work, on the schematic
+(leaf netlists from xschem, no layout yet), with the bench and sample count named in each row. The ss_cold
+and ff_hot population runs were made before the keeper of the idle column drivers moved to the top of the
+pull-up stack (commit d7adefd), which changes only the leakage of idle cells, so their rail currents are not
+given. Nothing here comes from the model or an extracted layout, because neither exists yet.
 
-| Figure | Limit | tt | ss_cold | ff_hot | sf | fs |
+| Figure (bench, samples) | Limit | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|
-| bits read of 64 (read bench, 2 seeds) | at least 61 | 64, 64 | run fails | 64, 64 | 64, 64 | 64, 63 |
-| DOUT valid after enable, us (read bench) | at most 20 | 4.7, 4.2 | run fails | 0.09, 0.15 | 4.5, 5.9 | 1.2, 1.2 |
-| settled cells, mean % | at least 95 | 100 | 99.3 | 100 | 100 | 99.4 |
-| ones, mean % | 40 to 60 at tt | 53.1 | 93.6 | 100 | 96.6 | 99.8 |
-| flips from 0.40 V, 27 C, mean % | at most 5 (ss_cold, ff_hot) | 3.6 (not judged) | 9.6 | 9.0 | one read | one read |
-| row current, nA, every row | 72 to 88 | 77.4 to 83.8 | 72.6 to 78.9 | 80.3 to 86.4 | 77.3 to 83.8 | 77.3 to 83.7 |
-| VDD current while reading, nA, every row | at most 360 at tt | 99.9 to 121.4 | 84.5 to 92.6 | 291 to 366 | 91.3 to 101.4 | 152 to 188 |
-| pre-mask unstable cells, mean % | stretch | 4.5 | 10.2 | 9.0 | 0 | 0.6 |
+| bits read of 64 (read, 2) | at least 61 | 64, 64 | 64, 64 | 64, 64 | not run | 64, 64 |
+| DOUT valid after enable, us (read, 2) | at most 20 | 6.7 to 7.0 | 11.6 to 12.0 | 6.2 to 6.8 | not run | 8.8 to 9.5 |
+| bits equal at 200 ns and 20 ns maximum steps (steps, 2) | 64 | 64, 64 | | | | |
+| settled cells, mean % (population) | at least 95 | 100 (8) | 100 (2) | 100 (2) | 100 (2) | 100 (2) |
+| ones, mean % (population) | 40 to 60 | 47.5 (8) | 49.2 (2) | 46.1 (2) | 44.5 (2) | 46.1 (2) |
+| flips from 0.40 V, 27 C, mean % (population) | at most 5 at ss_cold, ff_hot | | 1.6 (2) | 1.6 (2) | | |
+| row current, every row, nA (population) | 72 to 88 | 79.0 to 81.3 (8) | 80.3 to 80.6 (2) | 79.8 to 80.5 (2) | 79.6 to 79.8 (2) | 80.8 to 81.0 (2) |
+| VDD current while reading, every row, nA (population) | at most 360 at tt | at most 220 (8) | | | 169 to 183 (2) | 674 to 1,216 (2) |
+| bias loop phase margin, deg (pbias) | at least 45 | 72.2 | 73.9 | 79.8 | 77.1 | 68.7 |
+| bias loop start-up, us (pbias) | at most 150 | 60.8 | 106.7 | | | 69.1 |
+| VBP, V (pbias) | | 0.415 | 0.197 | 0.665 | 0.253 | 0.579 |
+| row current at code 8, nA (reference) | 60 to 100 (own row) | 78.6 | 77.8 | 79.7 | 79.1 | 78.1 |
+| cell settling, us (cell, 20 rows of 8) | at most 13 (own row) | 9.2 | 11.9 | 7.6 | | |
+| cell ones, % (cell, 160 cells) | 40 to 60 (own row) | 51.9 | 51.9 | 52.5 | | |
+| holding current of a settled node, nA (cell, 20) | at least 2.5 at ff_hot (own row) | 12.8 | 9.3 | 4.5 | | |
+| shifter delay rise / fall, us (shifter) | at most 2 (own rows) | 0.09 / 0.12 | 1.09 / 0.60 | 0.03 / 0.05 | 0.18 / 0.12 | 0.17 / 0.07 |
 
-The word of the seed-1 macro at typical is 0x965c086db516d0d8 (read bench, bit k is row k div 8, column k
-mod 8). At ss_cold the read fails because the DOUT of a few settled cells that read 0 is still wrong 20 us
-after enable. At every corner but tt over 90% of the bits read 1, so those corners would give most chips
-the same ID. At ff_hot and fs the cell's diode-connected Mp1 collapses, and at ss_cold and sf the release
-point sits off the output pair's balance. That is the main open design problem
-(doc/failures/fast-pmos-copy.rst and signoff/pending).
-
-Block benches, schematic, from the same CI run:
-
-| Figure | Limit (own row) | Result over the five corners |
-|---|---|---|
-| row current at trim codes 0, 8, 15, nA (reference bench) | code 8 within 60 to 100 | 91.6 to 105.9, 72.6 to 84.1, 61.4 to 71.2 |
-| trim steps, % | 1.5 to 4 | 2.23 to 3.31 |
-| EQ release after ROW_EN, us (row bias bench) | 1.5 to 3 | 2.08 to 2.25 (2.00 to 2.45 under mismatch at tt) |
-| level shifter delay, us | at most 2 | 0.03 to 0.67, but 4.2 at ss_cold |
-| cell settling, us (cell bench) | at most 13 | 2.2 to 2.8 at tt over 20 samples (the cell bench runs mismatch at tt only) |
-| VBN error 200 us after IREF is switched on, mV (power-up bench) | at most 0.5 | at most 0.01 |
-
-The specified power-up wait is 200 us from stable VDD, IREF and TRIM to the first ROW_EN.
+The eight tt macros are samples 1 to 8 of an earlier whole run that was stopped, with reads at 0.36 and
+0.44 V too: their unstable fraction was 0 to 6.25%, mean 2.3%. The tt population now reads 0.40 V alone
+(signoff/pending). The blank cells were not run at that corner in these runs, and the other blocks' rows and
+the crossings are in doc/headroom.rst and doc/crossings.rst.
 
 ## Running it
 
@@ -65,6 +102,8 @@ Two commands on a fresh machine, from the top of the repository:
 | `make check` | runs the Python tests and then `signoff run signoff/vilkey.toml`, the whole sign-off |
 
 CI runs `.ci/run`, which installs what it needs, calls `make check` and prints `signoff/pending`.
+`make crossings` runs each block's bench once at the crossings of the ranges that CI leaves out
+(doc/crossings.rst).
 
 The project needs these tools of the machine image: ngspice, xschem, the SKY130 kit under `$PDK_ROOT`
 (`/opt/pdk` by default) and `signoff`, the sign-off command of this machine. `signoff run` judges every
@@ -77,31 +116,38 @@ part of the specification not built yet. Python 3 with numpy, scipy and pytest i
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols: `vilkey_reference`, `vilkey_rowbias`, `vilkey_cell`, `vilkey_shifter` |
+| `xschem/` | leaf schematics and symbols: `vilkey_reference`, `vilkey_pbias`, `vilkey_rowbias`, `vilkey_cell`, `vilkey_shifter` |
 | `spice/` | the levels above: `vilkey_tile` (4 x 4 cells), `vilkey_array` and `vilkey` (written by `make_array.py`) |
-| `benches/` | plain ngspice decks, the shared stimulus, and the population command bench |
-| `model/` | Python: waveform readout and population figures (the bit model comes later) |
+| `benches/` | plain ngspice decks, the stimulus (written by `make_stimulus.py` from the read schedule), the population command bench and the crossings configuration |
+| `model/` | Python: read schedule, waveform readout and population figures (the bit model comes later) |
 | `tests/` | pytest, with the inputs we wrote in `tests/cases/` |
 | `signoff/` | the locked limits, our configuration `vilkey.toml` and the pending list |
-| `doc/` | design review, headroom table and one note for each design failure under `doc/failures/` |
+| `doc/` | design review, headroom, crossings, and one note for each design failure under `doc/failures/` |
 
 ## Simulation time
 
-One read of the whole macro (8 rows in 176 us, about 1,400 kit devices) took 148 to 159 s of CPU on one
-thread at tt (three runs of the read deck with maximum steps of 200 ns, 500 ns and 1 us, schematic, KLU,
-signoff's start-up file), against the plan's budget of 30 s. The plan's budget is not met. Most of the time
-goes to the breakpoints that `benches/step_guard.sp` places every 5 ns for 2 us around each row's EQ release:
-they raise a read from about 3,500 to about 15,600 time points, and without them the cells' decisions follow
-the solver's step instead of the mismatch (doc/failures/numerical-decision.rst). What we did to get there:
+One read of the whole macro (8 rows in 177 us, about 1,500 kit devices) takes about 190 s of CPU on one
+thread at tt: 140 s of transient over 3,024 time points at about 11 Newton iterations each, and the rest in
+loading the kit and the operating point (the read bench's deck at tt, sample 1, run alone with ngspice here,
+schematic). The first cut took 375 s of CPU for the read bench's two samples at tt, about 188 s a read,
+measured the same way on commit 07e99ed here. The step guard is gone, because the revised cell decides
+during the rise of its row line and the same word comes out at maximum steps of 200 ns and 20 ns (step bench,
+two seeds at tt; CI's row read_step compares 200 ns with 50 ns to save CPU),
+but the larger halves and the body-coupled nodes take as many Newton iterations as the guard's extra points
+did. The plan's budget of 30 s a read is not met (signoff/pending). A maximum step of 500 ns or Gear
+integration made the read slower, not faster: 397 s against 367 s of CPU for the two samples at 500 ns
+and 200 ns, and 4,421 time points with Gear against 3,024.
 
-| Change | Read time, one thread, tt |
-|---|---|
-| first deck, 20 ns maximum step | about 330 s |
-| 200 ns maximum step, KLU, only measured nodes saved | about 60 s |
-| step guard around each release | about 150 s |
+The population bench changes its sources with `alter`, never with `alterparam` and `reset`, because every
+`reset` expands the whole netlist again. Its trim search walks from code 8 towards 80 nA, reading
+row 0's current from the operating point of each code. Each sample reads its corner, and at ss_cold
+and ff_hot also the 0.40 V, 27 C point of the same process for the flips. The reads at 0.36 and 0.44 V at
+typical, which the unstable stretch row needs, are left out to fit CI (signoff/pending).
 
-The population run changes its sources with `alter`, never with `alterparam` and `reset`, because every
-`reset` expands the whole netlist again. Its trim search reads the operating point with every row enabled,
-about half a second a code. A population run at tt (search and three reads) took 8 minutes with two runs
-side by side on this machine. The whole of `.ci/run` on a clean clone took 69 minutes on 8 cores
-(508 CPU-minutes), which would not fit the 120-minute CI limit on a 2-core machine.
+Scratch decks that load the kit themselves need ngspice's `ngbehavior=hsa`, as signoff's start-up file sets
+it: without it a W 10, nf 2 LVT PMOS carries about 17% less current, and VBP comes out 10 to 15 mV low.
+
+## CI time
+
+@@CI@@
+
