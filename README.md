@@ -60,37 +60,43 @@ row 0 after that wait.
 
 ## Results
 
-The whole of `.ci/run` was started on a clean clone of commit fe3d6b3 at the end of the work and had not
-finished when these figures were written (see CI time below). The figures are therefore from runs of
-`signoff sim signoff/vilkey.toml BENCH --corner CORNER` on this tree during the work, on the schematic
-(leaf netlists from xschem, no layout yet), with the bench and sample count named in each row. The ss_cold
-and ff_hot population runs were made before the keeper of the idle column drivers moved to the top of the
-pull-up stack (commit d7adefd), which changes only the leakage of idle cells, so their rail currents are not
-given. Nothing here comes from the model or an extracted layout, because neither exists yet.
+All figures come from transistor-level simulation of the schematic (leaf netlists from xschem, no layout
+yet). Nothing here comes from the model or an extracted layout, because neither exists yet. Two sources are
+used, and each row names its own:
 
-| Figure (bench, samples) | Limit | tt | ss_cold | ff_hot | sf | fs |
+- CI: a run of `.ci/run` on a clean clone of commit fe3d6b3, stopped after 29 minutes because it would not
+  have finished inside CI's limit (see CI time). By then it had run the tests, the bias bench, the read bench
+  at every corner and 30 population samples (tt 1 to 20, ss_cold 1 to 10). The circuits are those of the
+  present tree. Its trim search read each code from a short transient instead of an operating point.
+- sim: runs of `signoff sim signoff/vilkey.toml BENCH --corner CORNER` on this tree during the work, with the
+  sample count in parentheses. The cell bench ran before the idle column drivers got their keeper (commit
+  d7adefd), which changes only the leakage of idle cells; the other runs are of the present circuits.
+
+| Figure (source, bench) | Limit | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|
-| bits read of 64 (read, 2) | at least 61 | 64, 64 | 64, 64 | 64, 64 | not run | 64, 64 |
-| DOUT valid after enable, us (read, 2) | at most 20 | 6.7 to 7.0 | 11.6 to 12.0 | 6.2 to 6.8 | not run | 8.8 to 9.5 |
-| bits equal at 200 ns and 20 ns maximum steps (steps, 2) | 64 | 64, 64 | | | | |
-| settled cells, mean % (population) | at least 95 | 100 (8) | 100 (2) | 100 (2) | 100 (2) | 100 (2) |
-| ones, mean % (population) | 40 to 60 | 47.5 (8) | 49.2 (2) | 46.1 (2) | 44.5 (2) | 46.1 (2) |
-| flips from 0.40 V, 27 C, mean % (population) | at most 5 at ss_cold, ff_hot | | 1.6 (2) | 1.6 (2) | | |
-| row current, every row, nA (population) | 72 to 88 | 79.0 to 81.3 (8) | 80.3 to 80.6 (2) | 79.8 to 80.5 (2) | 79.6 to 79.8 (2) | 80.8 to 81.0 (2) |
-| VDD current while reading, every row, nA (population) | at most 360 at tt | at most 220 (8) | | | 169 to 183 (2) | 674 to 1,216 (2) |
-| bias loop phase margin, deg (pbias) | at least 45 | 72.2 | 73.9 | 79.8 | 77.1 | 68.7 |
-| bias loop start-up, us (pbias) | at most 150 | 60.8 | 106.7 | | | 69.1 |
-| VBP, V (pbias) | | 0.415 | 0.197 | 0.665 | 0.253 | 0.579 |
-| row current at code 8, nA (reference) | 60 to 100 (own row) | 78.6 | 77.8 | 79.7 | 79.1 | 78.1 |
-| cell settling, us (cell, 20 rows of 8) | at most 13 (own row) | 9.2 | 11.9 | 7.6 | | |
-| cell ones, % (cell, 160 cells) | 40 to 60 (own row) | 51.9 | 51.9 | 52.5 | | |
-| holding current of a settled node, nA (cell, 20) | at least 2.5 at ff_hot (own row) | 12.8 | 9.3 | 4.5 | | |
-| shifter delay rise / fall, us (shifter) | at most 2 (own rows) | 0.09 / 0.12 | 1.09 / 0.60 | 0.03 / 0.05 | 0.18 / 0.12 | 0.17 / 0.07 |
+| bits read of 64 (CI, read, 2 seeds) | at least 61 | 64, 64 | 64, 64 | 64, 64 | 64, 64 | 64, 64 |
+| DOUT valid after enable, us (CI, read, 2 seeds) | at most 20 | 6.7, 7.0 | 11.6, 12.0 | 6.2, 6.8 | 5.4, 8.6 | 8.8, 9.5 |
+| bits equal at 200 ns and 20 ns maximum steps (sim, steps, 2) | 64 | 64, 64 | | | | |
+| settled cells, mean % (population) | at least 95 | 100 (CI, 20) | 100 (CI, 10) | 100 (sim, 2) | 100 (sim, 2) | 100 (sim, 2) |
+| ones, mean % (population) | 40 to 60 | 49.6 (CI, 20) | 47.8 (CI, 10) | 46.1 (sim, 2) | 44.5 (sim, 2) | 46.1 (sim, 2) |
+| flips from 0.40 V, 27 C, mean % (population) | at most 5 at ss_cold, ff_hot | | 0.6 (CI, 10) | 1.6 (sim, 2) | | |
+| row current, every row, nA (population) | 72 to 88 | 79.2 to 81.3 (CI, 20) | 78.7 to 81.0 (CI, 10) | 79.8 to 80.6 (sim, 2) | 79.6 to 79.8 (sim, 2) | 80.8 to 81.0 (sim, 2) |
+| VDD current while reading, every row, nA (population) | at most 360 at tt | at most 222 (CI, 20) | at most 163 (CI, 10) | 1,311 to 2,522 (sim, 2) | 169 to 183 (sim, 2) | 674 to 1,216 (sim, 2) |
+| bias loop phase margin, deg (sim, pbias) | at least 45 | 72.2 | 73.9 | 79.8 | 77.1 | 68.7 |
+| bias loop start-up, us (sim, pbias) | at most 150 | 60.8 | 106.7 | | | 69.1 |
+| VBP, V (sim, pbias) | | 0.415 | 0.197 | 0.665 | 0.253 | 0.579 |
+| row current at code 8, nA (sim, reference) | 60 to 100 (own row) | 78.6 | 77.8 | 79.7 | 79.1 | 78.1 |
+| cell settling, us (sim, cell, 20 rows of 8) | at most 13 (own row) | 9.2 | 11.9 | 7.6 | | |
+| cell ones, % (sim, cell, 160 cells) | 40 to 60 (own row) | 51.9 | 51.9 | 52.5 | | |
+| holding current of a settled node, nA (sim, cell, 20) | at least 2.5 at ff_hot (own row) | 12.8 | 9.3 | 4.5 | | |
+| shifter delay rise / fall, us (sim, shifter) | at most 2 (own rows) | 0.09 / 0.12 | 1.09 / 0.60 | 0.03 / 0.05 | 0.18 / 0.12 | 0.17 / 0.07 |
 
-The eight tt macros are samples 1 to 8 of an earlier whole run that was stopped, with reads at 0.36 and
-0.44 V too: their unstable fraction was 0 to 6.25%, mean 2.3%. The tt population now reads 0.40 V alone
-(signoff/pending). The blank cells were not run at that corner in these runs, and the other blocks' rows and
-the crossings are in doc/headroom.rst and doc/crossings.rst.
+The trim codes chosen in the CI run spread from 5 to 10 at tt and from 6 to 9 at ss_cold. The VDD current
+is bound at typical only; at ff_hot and fs it is set by the forward-biased junctions of settled cells and the
+leakage of the fast LVT PMOS. Eight tt macros of an earlier stopped run, which also read 0.36 and 0.44 V,
+gave an unstable fraction of 0 to 6.25%, mean 2.3%; the tt population now reads 0.40 V alone
+(signoff/pending). Blank cells were not run at that corner. The other blocks' rows and the crossings are in
+doc/headroom.rst and doc/crossings.rst.
 
 ## Running it
 
@@ -149,5 +155,13 @@ it: without it a W 10, nf 2 LVT PMOS carries about 17% less current, and VBP com
 
 ## CI time
 
-@@CI@@
+Two whole runs of `.ci/run` were made on clean clones in other folders, with an empty HOME and a copy of
+shared/ beside them, on this machine's 8 cores. The first, of commit fe3d6b3, was stopped after 29 minutes:
+it had run the tests, the bias and read benches and 30 of the 100 population samples, at about one sample a
+minute, which put the whole run near 125 minutes, over CI's 120. The trim search then read each code from an
+operating point instead of a transient, and the step bench's fine read moved from 20 ns to 50 ns. The second
+run, of commit 8a1fd0c, had run the tests (38 passed), the bias and read benches and 22 population samples
+after 18 minutes (tt at about two samples a minute, which is twice the first run's pace), and was still
+running when this was written, so its total and its verdict are not known here. From the pace of each
+corner we expect it to take about 80 minutes. That would not fit on a 2-core machine (signoff/pending).
 
