@@ -151,7 +151,7 @@ and ff_hot also the 0.40 V, 27 C point of the same process for the flips. The re
 typical, which the unstable stretch row needs, are left out to fit CI (signoff/pending).
 
 Scratch decks that load the kit themselves need ngspice's `ngbehavior=hsa`, as signoff's start-up file sets
-it: without it a W 10, nf 2 LVT PMOS carries about 17% less current, and VBP comes out 10 to 15 mV low.
+it: with it a W 10, nf 2 LVT PMOS carries about 17% more current, and without it VBP comes out 7 to 12 mV low.
 
 ## CI time
 
