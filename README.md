@@ -163,5 +163,5 @@ operating point instead of a transient, and the step bench's fine read moved fro
 run, of commit 8a1fd0c, had run the tests (38 passed), the bias and read benches and 22 population samples
 after 18 minutes (tt at about two samples a minute, which is twice the first run's pace), and was still
 running when this was written, so its total and its verdict are not known here. From the pace of each
-corner we expect it to take about 80 minutes. That would not fit on a 2-core machine (signoff/pending).
+corner we expect it to take 80 to 90 minutes. That would not fit on a 2-core machine (signoff/pending).
 
