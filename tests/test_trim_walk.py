@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -31,7 +30,6 @@ def walk(scale, folder):
     return search_currents(result.stdout, (population.SEARCH_ROW,))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is a tool of the machine image")
 @pytest.mark.parametrize("scale, code, measured", [(1.0, 8, [7, 8]), (0.95, 6, [5, 6, 7, 8]),
                                                    (1.06, 10, [8, 9, 10]), (1.25, 15, list(range(8, 16))),
                                                    (0.8, 0, list(range(0, 9)))])
