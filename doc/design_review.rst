@@ -158,7 +158,8 @@ Second round: the symmetric cell
      - 5 nA per half needed VBP from 0.009 V to 0.55 V
      - blocks settled
      - VBP from vilkey_pbias, whose VDDH amplifier holds a replica of four halves at VDD/2. The PMOS is
-       W 10, L 0.35, nf 2, which lifts the floor to 0.146 V at sf, 0 C, 0.36 V.
+       W 20, L 0.35, nf 4, which keeps the floor at 0.108 V at sf, 0 C, 0.36 V (lowest of five mismatch
+       samples, pbias bench in ``signoff sim``, schematic).
      - bias_stability, bias_startup, pbias_vbp_floor (sf, 0 C, 0.36 V under mismatch), pbias_regulation
    * - The PMOS bodies alone do not saturate the pair
      - 14 of 40 cells missed the 10% band at tt with the NMOS bodies at 0 V
@@ -204,8 +205,8 @@ Second round: the symmetric cell
    * - The VBP floor leaves no room for the replica's mismatch
      - VBP was 9 mV at sf, 0 C, 0.36 V with a replica of one half
      - costs margin on settled at sf cold
-     - Four replica halves and a wider, shorter PMOS. Five samples at sf, 0 C, 0.36 V gave VBP of 0.138 to
-       0.149 V.
+     - Four replica halves and a wider, shorter PMOS. Five samples at sf, 0 C, 0.36 V gave VBP of 0.108 to
+       0.122 V (pbias bench in ``signoff sim``, schematic).
      - pbias_vbp_floor
    * - A population run per corner would overrun CI (partly wrong)
      - a corner's 20 macros taken as one process
