@@ -8,9 +8,12 @@ LEAVES := vilkey_reference vilkey_pbias vilkey_rowbias vilkey_cell vilkey_shifte
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists venv read test check signoff crossings clean
+.PHONY: all netlists layout venv read test check signoff crossings clean
 
-all: netlists
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := vilkey_tile vilkey_rowbias
+
+all: netlists layout
 
 # leaf netlists from the xschem sources
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -22,6 +25,16 @@ netlists: $(NETLISTS) spice/vilkey.spice spice/vilkey_array.spice
 
 spice/vilkey.spice spice/vilkey_array.spice: spice/make_array.py
 	python3 spice/make_array.py
+
+# drawn blocks: each script writes its .mag files and GDS into build/layout
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< >$*.log 2>&1 </dev/null
+	@grep -q "^layout $* written" build/layout/$*.log || { echo "layout $*: see build/layout/$*.log"; exit 1; }
+
+build/layout/vilkey_tile.gds: layout/vilkey_cell.tcl
+
+layout: $(DRAWN:%=build/layout/%.gds)
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
