@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := vilkey_tile vilkey_rowbias
 
-all: netlists layout
+all: netlists
 
 # leaf netlists from the xschem sources
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

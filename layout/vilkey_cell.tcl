@@ -54,9 +54,10 @@ proc svia1 {x y {dir v}} { via1_at [expr {$::S * $x}] $y $dir }
 proc svia2 {x y} { via2_at [expr {$::S * $x}] $y }
 proc smcon {x y} { mcon_at [expr {$::S * $x}] $y }
 
-# one half: its island, its share of the centre column, its inverter and its loads
-proc half {side} {
-    global X0 Y0 ROW_VGN ROW_VBP ROW_VH ROW_VSS
+# One half's wells, taps and devices; returns each device's dict with the rail that
+# its dummy copy is tied to.
+proc half_devices {side} {
+    global X0 Y0
     set ::S $side
     set x0 $X0; set y0 $Y0
 
@@ -65,14 +66,64 @@ proc half {side} {
     srect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x0 + 12.03}] [expr {$y0 + 9.1}]
     swipe nwell [expr {$x0 + 4.2}] [expr {$y0 + 1.03}] [expr {$x0 + 10.6}] [expr {$y0 + 7.67}]
 
-    # half's PMOS (W 20 as 4 x 5) and NMOS (W 2 L 2 as two of 2 x 0.5)
-    smos pfetlvt [expr {$x0 + 0.8}] [expr {$y0 + 1.5}] 5 0.35 4
-    smos nfetlvt [expr {$x0 + 4.7}] [expr {$y0 + 1.9}] 0.5 2 2
-    smos nfetlvt [expr {$x0 + 4.7}] [expr {$y0 + 4.3}] 0.5 2 2
-
-    # body taps (p+ in the hole, n+ in the ring) and their bridges
+    # body taps (p+ in the hole, n+ in the ring)
     stap p [expr {$x0 + 9.9}] [expr {$y0 + 1.5}] [expr {$x0 + 10.35}] [expr {$y0 + 6.5}]
     stap n [expr {$x0 + 10.9}] [expr {$y0 + 1.5}] [expr {$x0 + 11.35}] [expr {$y0 + 6.5}]
+
+    # half's PMOS (W 20 as 4 x 5) and NMOS (W 2 L 2 as two of 2 x 0.5)
+    lappend placed [smos pfetlvt [expr {$x0 + 0.8}] [expr {$y0 + 1.5}] 5 0.35 4] VSS
+    lappend placed [smos nfetlvt [expr {$x0 + 4.7}] [expr {$y0 + 1.9}] 0.5 2 2] VSS
+    lappend placed [smos nfetlvt [expr {$x0 + 4.7}] [expr {$y0 + 4.3}] 0.5 2 2] VSS
+
+    # reset switch and output (or dummy) inverter's NMOS in the centre column
+    lappend placed [smos nfet -2.2 3.95 0.42 0.15 1] VSS
+    lappend placed [smos nfetlvt -2.3 6.3 3 0.5 2] VSS
+
+    # column pull-down (dummy load on B) at the outer edge
+    lappend placed [smos nfetlvt -17.7 4.65 4 0.5 2 right] VSS
+
+    # inverter's PMOS, the column pull-up pair (dummy loads on B)
+    lappend placed [smos pfetlvt -3.3 17.1 0.84 0.5 1] VDD
+    lappend placed [smos pfetlvt -5.0 17.1 3 0.35 1] VDD
+    lappend placed [smos pfetlvt -6.6 17.1 3 0.35 1] VDD
+    return $placed
+}
+
+# devices of the centre (the header) and of half A alone (tristate switch, keeper, stack's switch)
+proc centre_devices {} {
+    set ::S 1
+    lappend placed [mos pfetlvt -0.785 17.1 3 0.35 2] VDD
+    lappend placed [mos nfet -17.4 10.5 0.42 0.5 1 right] VSS
+    lappend placed [mos pfetlvt -8.2 17.1 3 0.35 1] VDD
+    lappend placed [mos nfet -8.0 13.0 0.42 0.15 1] VSS
+    tap p -6.9 12.5 -6.2 12.8
+    rect metal1 -7.3 12.53 -6.8 12.77
+    return $placed
+}
+
+# rails, substrate tap and the VDD n-well with its tap
+proc frame {} {
+    global CELL_HEIGHT
+    set half_width [expr {$::CELL_WIDTH / 2}]
+    # Substrate tap on the bottom edge; its contacts keep 0.1 um from the edge so a
+    # flipped neighbour's contacts stay 0.2 um away (licon.2, mcon.2).
+    rect psd -$half_width 0 $half_width 0.5
+    rect li [expr {0.04 - $half_width}] 0.1 [expr {$half_width - 0.04}] 0.38
+    rect psc [expr {0.12 - $half_width}] 0.1 [expr {$half_width - 0.12}] 0.38
+    rect metal1 -$half_width 0 $half_width 0.5
+    rect mcon [expr {0.12 - $half_width}] 0.1 [expr {$half_width - 0.12}] 0.38
+    rect nwell -$half_width 16.4 $half_width $CELL_HEIGHT
+    tap n [expr {0.18 - $half_width}] [expr {$CELL_HEIGHT - 0.6}] [expr {$half_width - 0.18}] [expr {$CELL_HEIGHT - 0.18}]
+    rect metal1 -$half_width [expr {$CELL_HEIGHT - 0.4}] $half_width $CELL_HEIGHT
+}
+
+# one half: its island, its share of the centre column, its inverter and its loads
+proc half {side} {
+    global X0 Y0 ROW_VGN ROW_VBP ROW_VH ROW_VSS
+    set x0 $X0; set y0 $Y0
+    half_devices $side
+
+    # tap bridges
     foreach yb {4.5 5.3} {
         srect metal1 [expr {$x0 + 10.2}] [expr {$y0 + $yb - 0.15}] [expr {$x0 + 11.1}] [expr {$y0 + $yb + 0.15}]
     }
@@ -124,9 +175,7 @@ proc half {side} {
     svia2 $xg $ROW_VGN
 
     # reset switch and output (or dummy) inverter's NMOS in the centre column
-    smos nfet -2.2 3.95 0.42 0.15 1
     srect metal1 -1.5 3.45 -0.485 3.75
-    smos nfetlvt -2.3 6.3 3 0.5 2
     srect metal1 -0.715 0.3 -0.485 6.1
     smcon -2.5 9.775
     svia1 -2.5 9.775
@@ -142,7 +191,6 @@ proc half {side} {
     smcon -15.55 9.125
 
     # column pull-down (dummy load on B) at the outer edge
-    smos nfetlvt -17.7 4.65 4 0.5 2 right
     svia1 -17.6 4.3 h
 
     # VSS strap at the outer edge, bottom rail to the VSS row line
@@ -151,7 +199,6 @@ proc half {side} {
     svia2 -17.6 $ROW_VSS
 
     # inverter's PMOS, the column pull-up pair (dummy loads on B)
-    smos pfetlvt -3.3 17.1 0.84 0.5 1
     srect metal1 -2.3 16.6 -0.7 16.9
     smcon -3.5 18.415
     svia1 -3.5 18.415
@@ -159,8 +206,6 @@ proc half {side} {
     svia1 -2.365 18.94
     srect metal2 -2.495 18.94 -2.235 19.63
     srect metal2 -5.13 19.37 -1.235 19.63
-    smos pfetlvt -5.0 17.1 3 0.35 1
-    smos pfetlvt -6.6 17.1 3 0.35 1
     srect li -6.91 20.49 -4.36 20.66
     smcon -5.0 20.575
     svia1 -5.0 20.575
@@ -180,12 +225,8 @@ proc build_cell {} {
     half -1
     set ::S 1
 
-    # rails, substrate tap and the VDD n-well with its tap
-    tap p -$half_width 0 $half_width 0.42
-    rect metal1 -$half_width 0 $half_width 0.5
-    rect nwell -$half_width 16.4 $half_width $CELL_HEIGHT
-    tap n [expr {0.18 - $half_width}] [expr {$CELL_HEIGHT - 0.6}] [expr {$half_width - 0.18}] [expr {$CELL_HEIGHT - 0.18}]
-    rect metal1 -$half_width [expr {$CELL_HEIGHT - 0.4}] $half_width $CELL_HEIGHT
+    frame
+    centre_devices
 
     # row lines
     foreach yr [list $ROW_VGN $ROW_EN $ROW_ENB $ROW_VBP $ROW_VSS] {
@@ -201,7 +242,6 @@ proc build_cell {} {
     via2_at 0 $ROW_ENB
 
     # header: W 6 as 2 x 3, VH up the centre
-    mos pfetlvt -0.785 17.1 3 0.35 2
     via1_at 0 21.1
     rect metal2 -0.13 $ROW_VH 0.13 21.1
     via2_at 0 $ROW_VH
@@ -218,7 +258,6 @@ proc build_cell {} {
     rect metal1 5.7 20.95 5.93 21.7
 
     # A side: tristate switch, its EN and the column
-    mos nfet -17.4 10.5 0.42 0.5 1 right
     rect metal1 -16.88 9.8 -16.65 10.0
     mcon_at -16.05 11.395
     via1_at -16.05 11.395
@@ -237,7 +276,6 @@ proc build_cell {} {
     rect metal2 -5.945 16.75 -5.685 21.1
     via1_at -4.6 16.75 h
     rect metal2 -5.945 16.62 -4.47 16.88
-    mos pfetlvt -8.2 17.1 3 0.35 1
     via1_at -6.3 16.75 h
     rect metal2 -7.545 16.62 -6.17 16.88
     via1_at -7.415 21.1
@@ -247,7 +285,6 @@ proc build_cell {} {
     via1_at -8.0 21.8 h
 
     # A side: keeper on the stack's top node, with ENB for it and the stack's switch
-    mos nfet -8.0 13.0 0.42 0.15 1
     via1_at -7.415 14.42
     via1_at -7.9 12.65 h
     rect metal2 -8.03 12.65 -7.77 $ROW_VSS
@@ -260,8 +297,6 @@ proc build_cell {} {
     via1_at -8.45 20.575
     via2_at -8.45 20.3
     rect metal3 -8.63 20.15 -0.77 20.45
-    tap p -6.9 12.5 -6.2 12.8
-    rect metal1 -7.3 12.53 -6.8 12.77
 
     # ports and the two inner nodes
     label_at VSS metal1 0 0.25 1
@@ -273,6 +308,57 @@ proc build_cell {} {
     label_at COL metal2 -17.0 6.0 1
     label_at A metal2 -2.5 12.0
     label_at B metal2 2.5 12.0
+}
+
+# Dummy copy of a device: source, drain and gate tied by a metal1 strip beside it,
+# and the strip taken to its rail, so LVS drops it.
+proc short_device {device rail} {
+    set x [dict get $device x]; set y [dict get $device y]
+    set right [dict get $device right]; set top [dict get $device top]
+    lassign [dict get $device gate_li] gate_left
+    if {$gate_left < $x} {
+        set s1 [expr {$x - 0.43}]; set s2 [expr {$x - 0.14}]
+    } else {
+        set s1 [expr {$right + 0.14}]; set s2 [expr {$right + 0.43}]
+    }
+    set xs [expr {($s1 + $s2) / 2}]
+    rect metal1 $s1 [expr {$y - 0.5}] $s2 [expr {$top + 1.15}]
+    foreach bar {even_bar odd_bar} {
+        lassign [dict get $device $bar] bx1 by1 bx2 by2
+        rect metal1 [expr {min($s1, $bx1)}] $by1 [expr {max($s2, $bx2)}] $by2
+    }
+    mcon_at $xs [expr {$top + 0.475}]
+    if {$rail eq "VSS"} {
+        via1_at $xs [expr {$y - 0.35}]
+        rect metal2 [expr {$xs - 0.13}] 0.25 [expr {$xs + 0.13}] [expr {$y - 0.35}]
+        via1_at $xs 0.25 h
+    } else {
+        via1_at $xs [expr {$top + 1.0}]
+        rect metal2 [expr {$xs - 0.13}] [expr {$top + 1.0}] [expr {$xs + 0.13}] [expr {$::CELL_HEIGHT - 0.2}]
+        via1_at $xs [expr {$::CELL_HEIGHT - 0.2}] h
+    }
+}
+
+# the dummy cell of the tile's ring: the same wells, taps and devices, all shorted
+proc build_dummy {} {
+    global X0 Y0
+    foreach side {1 -1} {
+        foreach {device rail} [half_devices $side] {
+            short_device $device $rail
+        }
+        # island wells and body taps on VSS
+        srect metal1 [expr {$X0 + 10.2}] [expr {$Y0 + 4.35}] [expr {$X0 + 11.1}] [expr {$Y0 + 4.65}]
+        svia1 [expr {$X0 + 10.65}] [expr {$Y0 + 4.5}] h
+        srect metal2 [expr {$X0 + 10.52}] 0.25 [expr {$X0 + 10.78}] [expr {$Y0 + 4.5}]
+        svia1 [expr {$X0 + 10.65}] 0.25 h
+    }
+    set ::S 1
+    foreach {device rail} [centre_devices] {
+        short_device $device $rail
+    }
+    frame
+    label_at VSS metal1 0 0.25
+    label_at VDD metal1 0 [expr {$::CELL_HEIGHT - 0.2}]
 }
 
 if {![info exists ::tile_build]} {

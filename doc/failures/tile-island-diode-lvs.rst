@@ -1,0 +1,25 @@
+Island diodes in the cell's schematic fail the layout match
+============================================================
+
+What failed
+-----------
+
+The first extraction of the drawn bit cell (layout/vilkey_cell.tcl) against build/xschem/vilkey_cell.spice
+reported two model__parasitic__diode_ps2dn devices in the schematic and none in the layout. Everything
+else matched.
+
+Cause
+-----
+
+The schematic models each half's deep n-well island with a ps2dn diode (area 99, perimeter 40) from VSS
+to the island's net. In the kit's Magic technology that device is extracted only from the photodiode
+layer, so a drawn deep n-well gives no diode. Magic does extract the island's capacitance to the
+substrate (0.12 fF/um2 of deep n-well): a run here gave 18.2 fF from each of A and B to VSS.
+
+Fix
+---
+
+With the two diodes taken out of the schematic the cell matched (`signoff extract` on a scratch
+configuration of kind analog). The extracted layout then carries the island's capacitance and loses only
+the diode's reverse leakage, which is far below the nodes' holding currents. The change to the schematic
+is not landed yet, because the schematic's benches have not been run without the diodes.
