@@ -141,6 +141,13 @@ proc via2_at {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# via3 with its metal3 and metal4 pads, centred on (x, y)
+proc via3_at {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # every DRC finding of the edit cell, as {why boxes why boxes ...}
 proc drc_findings {} {
     drc style drc(full)

@@ -52,7 +52,7 @@ for {set row -1} {$row <= $ROWS} {incr row} {
     for {set column -1} {$column <= $COLUMNS} {incr column} {
         set ring [expr {$row < 0 || $row >= $ROWS || $column < 0 || $column >= $COLUMNS}]
         box position [expr {$column * $CELL_WIDTH}]um [expr {$row * $CELL_HEIGHT}]um
-        set turn [orientation [expr {($column + 2) % 2}] [expr {($row + 2) % 2}]]
+        set turn [orientation $column $row]
         if {$ring} {
             if {$turn eq "0"} { getcell vilkey_dummy } else { getcell vilkey_dummy $turn }
             identify "xd[expr {$row + 1}]_[expr {$column + 1}]"
@@ -63,13 +63,6 @@ for {set row -1} {$row <= $ROWS} {incr row} {
     }
 }
 select clear
-
-# metal3 to metal4
-proc via3_at {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 
 # shared lines: row lines run on into the left ring column to a metal4 strap
 set straps [list VBP $ROW_VBP -3.0 VSS $ROW_VSS -4.7]
