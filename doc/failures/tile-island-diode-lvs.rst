@@ -14,7 +14,8 @@ Cause
 The schematic models each half's deep n-well island with a ps2dn diode (area 99, perimeter 40) from VSS
 to the island's net. In the kit's Magic technology that device is extracted only from the photodiode
 layer, so a drawn deep n-well gives no diode. Magic does extract the island's capacitance to the
-substrate (0.12 fF/um2 of deep n-well): a run here gave 18.2 fF from each of A and B to VSS.
+substrate (0.12 fF/um2 of deep n-well): the extracted cell of `signoff extract` on that scratch configuration
+has 18.2 fF from each of A and B to VSS (extracted layout, capacitance only).
 
 Fix
 ---
