@@ -8,10 +8,10 @@ LEAVES := vilkey_reference vilkey_pbias vilkey_rowbias vilkey_cell vilkey_shifte
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists layout venv read test check signoff crossings clean
+.PHONY: all netlists layout picture venv read test check signoff crossings clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := vilkey_tile vilkey_rowbias
+DRAWN := vilkey_cell vilkey_tile vilkey_rowbias
 
 all: netlists
 
@@ -34,7 +34,18 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 
 build/layout/vilkey_tile.gds: layout/vilkey_cell.tcl
 
-layout: $(DRAWN:%=build/layout/%.gds)
+# the tile as the macro's benches simulate it (signoff/vilkey.toml, key extracted): signoff's own
+# extraction with the shorted dummies dropped and parallel fingers merged, so a read costs about as
+# much as on the schematic; signoff matches it with the schematic before any bench uses it
+build/layout/vilkey_tile_merged.spice: build/layout/vilkey_tile.gds layout/merge_fingers.py $(NETLISTS) spice/vilkey_tile.spice
+	signoff extract signoff/vilkey_tile.toml vilkey_tile
+	python3 layout/merge_fingers.py build/extracted/vilkey_tile.spice $@
+
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/vilkey_tile_merged.spice
+
+# the README's picture of the tile (committed; written by layout/tile_picture.py)
+picture: build/layout/vilkey_tile.gds
+	klayout -zz -r layout/tile_picture.py -rd gds=$< -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd out=doc/img/vilkey_tile.png
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -44,15 +55,17 @@ $(PYTHON): requirements.txt
 venv: $(PYTHON)
 
 # the 64-bit word of one fixed-seed macro at typical
-read: netlists venv
+read: netlists venv layout
 	signoff sim signoff/vilkey.toml read --corner tt --samples 2
 	@grep -h "^word" build/signoff/vilkey.sim.read/spec/read/tt_sample_1/post.log
 
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists venv
-	signoff run signoff/vilkey.toml
+# every configuration: the drawn tile first, then the whole macro; both run even if one fails
+CONFIGS := signoff/vilkey_tile.toml signoff/vilkey.toml
+signoff: netlists venv layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

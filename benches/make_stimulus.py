@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from vilkey.readout import cell_path  # noqa: E402
+from vilkey.readout import cell_node  # noqa: E402
 from vilkey.schedule import (COLUMNS, EDGE_NS, HIGH_US, POWERUP_WAIT_US, READ_STOP_US, ROWS, SLOT_US,  # noqa: E402
                              enable_points, pwl)
 
@@ -50,7 +50,6 @@ xdut vdd vddh 0 vssr iref trim0 trim1 trim2 trim3
 
 .include $ROOT/spice/vilkey.spice
 .include $ROOT/spice/vilkey_array.spice
-.include $ROOT/spice/vilkey_tile.spice
 """
 
 
@@ -67,7 +66,7 @@ def main():
     loads = [f"xload{col} dout{col} 0 0 vddh vddh load{col} sky130_fd_sc_hd__inv_1" for col in range(COLUMNS)]
     cells = []
     for row in range(ROWS):
-        nodes = [f"v({cell_path(row, col)}.{node})" for col in range(COLUMNS) for node in ("a", "b")]
+        nodes = [f"v({cell_node(row, col, node)})" for col in range(COLUMNS) for node in ("a", "b")]
         cells.append(".save " + " ".join(nodes))
     text = TEMPLATE.format(
         trims="\n".join(trims), enables="\n".join(enables), loads="\n".join(loads),

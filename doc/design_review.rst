@@ -48,8 +48,9 @@ row legs, the equalize switch and its release delay, the step guard), the second
    * - One deep n-well across the tile shorts every cell's PMOS well
      - Magic joins n-well to deep n-well, so every B node merges and LVS fails
      - blocks the tile
-     - Each cell gets its own deep n-well island (dnwell.3, nwell.7). The tile is not drawn yet.
-     - pending: vilkey-tile-layout
+     - Each cell gets its own deep n-well island (dnwell.3, nwell.7). Since then: each half of the
+       revised cell has its own island, and the drawn tile passes (see Layout cases).
+     - drc and lvs of signoff/vilkey_tile.toml
    * - From a discharged start the first inverter latches B before A moves
      - with A = B = 0 the inverter drives B high in nanoseconds and near-balanced cells resolve by the start
      - costs margin on ones
@@ -96,8 +97,9 @@ row legs, the equalize switch and its release delay, the step guard), the second
        mismatch models nor extraction show
      - costs margin on ones in silicon
      - Not built yet. The tile must place each leg inside its cell beside Mn2, in an identical isolated
-       p-well, and give Mp1 an n-well that matches Mp2's.
-     - pending: vilkey-tile-layout
+       p-well, and give Mp1 an n-well that matches Mp2's. Since then: resolved by the symmetric cell of
+       the second revision, which has no leg (see Layout cases).
+     - drc and lvs of signoff/vilkey_tile.toml, tile_settled
    * - The first reads after power-up come before VBN has charged
      - about 4 pF on VBN charged by 20 nA takes tens of microseconds, so row 0 can be read with its legs off
      - costs a wrong key at power-up
@@ -281,3 +283,68 @@ Second round: the symmetric cell
      - Open (doc/failures/shifter-slow-ramp-toggle.rst). In the macro the column follows its cell's tristate
        stage, whose input is a rail-to-rail inverter, and the read bench finds every DOUT valid at every corner.
      - read_corners, dout_valid; pending: shifter-slow-ramp
+
+Layout cases
+------------
+
+The drawn tile (layout/vilkey_cell.tcl, layout/vilkey_tile.tcl, layout/vilkey_rowbias.tcl). The runs are
+`signoff run signoff/vilkey_tile.toml` on 2026-12-22 (drc, lvs, pex, tile_settled at five corners with
+10 samples each, the layout fault) and `signoff sim signoff/vilkey.toml BENCH --corner tt` runs of the
+same day on the extracted tile and cell; CI runs both configurations at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 9 22 17
+
+   * - Case
+     - Why it matters
+     - Effect
+     - What was done
+     - Covered by
+   * - Each bit compares Mn2 with a leg outside the cell (first round)
+     - a gradient or well proximity shifts every bit the same way
+     - costs margin on ones in silicon
+     - The second revision has no leg: each bit compares half A with half B of one cell. The cell is drawn
+       mirror-symmetric about its centre line (every x of half B is half A's mirrored, proc ``half_devices``),
+       each half's PMOS and NMOS share that half's island, and the tile mirrors odd columns and flips odd
+       rows, so a gradient across the tile reaches A and B alike. Half A alone carries the column's
+       tristate switch, keeper and stack switch, which touch none of A, B and their inverters' outputs,
+       and B carries matching dummy loads. In the reduced extraction the wire capacitance on A and on B
+       of each of four cells read is 32.24 to 32.25 fF against 32.34 to 32.35 fF (0.3%). Well proximity
+       is in no model or extraction here.
+     - drc, lvs, tile_settled; ones and settled on the extracted tile in CI
+   * - Islands and n-wells of neighbouring cells
+     - mirrored cells put two islands face to face
+     - blocks the tile
+     - Islands keep 3.15 um from the cell's side edges (6.3 um across an edge, dnwell.3) and the VDD n-well
+       starts 4.55 um above them (nwell.7).
+     - drc; the layout fault tile_pitch (islands 6.1 um apart) is caught by drc
+   * - Junction areas of the body-driven halves
+     - the forward-biased junctions set the high node's holding current at ff_hot
+     - costs margin on settled at ff_hot
+     - The PMOS drain and source areas and perimeters in the reduced extraction equal the schematic's
+       (2.9 and 4.35 um2). Each NMOS's junction on its half's node equals the schematic's 0.29 um2; its
+       junction on VSS is 0.58 um2 against 0.435 um2, because the layout does not share the two outer
+       source ends of its two 2-finger devices (read in build/layout/vilkey_tile_merged.spice).
+     - cell_hold on the extracted cell in CI (11.5 nA lowest of 20 samples at tt), tile_settled at ff_hot
+   * - Dummy ring and its wells
+     - an unterminated edge cell sees other neighbours than an inner one, and a floating well drifts
+     - costs margin on ones at the tile's edge
+     - A ring of dummy cells with the same wells and devices, all shorted, which LVS drops. The ring's outer
+       VDD rails floated in the first drawing and now join the VDD strap
+       (doc/failures/tile-ring-floating-vdd.rst).
+     - lvs; layout/merge_fingers.py refuses a net that no device reaches
+   * - Substrate taps of flipped neighbours
+     - two cells' tap rows meet on every shared bottom edge
+     - blocks the tile
+     - The tap's contacts keep 0.1 um from the edge and its li runs the cell's full width
+       (doc/failures/tile-edge-tap-contacts.rst).
+     - drc
+   * - The tile bench stands in for the undrawn bias blocks
+     - only the tile and the row bias mirror are drawn, so the bench feeds each row 80 nA from a kit PMOS
+       mirror and holds VBP with an ideal amplifier around a replica of four halves
+     - none on the IP: the macro's benches use the real reference and bias loop
+     - The stand-ins are written in benches/tile.sp. The macro's rows settled and dout_valid run the real
+       blocks with the extracted tile.
+     - tile_settled; settled and dout_valid in CI
+

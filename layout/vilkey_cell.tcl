@@ -106,9 +106,10 @@ proc frame {} {
     global CELL_HEIGHT
     set half_width [expr {$::CELL_WIDTH / 2}]
     # Substrate tap on the bottom edge; its contacts keep 0.1 um from the edge so a
-    # flipped neighbour's contacts stay 0.2 um away (licon.2, mcon.2).
+    # flipped neighbour's contacts stay 0.2 um away (licon.2, mcon.2). Its li runs the
+    # cell's full width, so it joins the next cell's tap li instead of leaving a gap (li.3).
     rect psd -$half_width 0 $half_width 0.5
-    rect li [expr {0.04 - $half_width}] 0.1 [expr {$half_width - 0.04}] 0.38
+    rect li -$half_width 0.1 $half_width 0.38
     rect psc [expr {0.12 - $half_width}] 0.1 [expr {$half_width - 0.12}] 0.38
     rect metal1 -$half_width 0 $half_width 0.5
     rect mcon [expr {0.12 - $half_width}] 0.1 [expr {$half_width - 0.12}] 0.38
@@ -299,7 +300,7 @@ proc build_cell {} {
     rect metal3 -8.63 20.15 -0.77 20.45
 
     # ports and the two inner nodes
-    label_at VSS metal1 0 0.25 1
+    label_at VSS metal1 0 0.05 1
     label_at VDD metal1 0 [expr {$CELL_HEIGHT - 0.2}] 1
     label_at VGN metal3 -9 $ROW_VGN 1
     label_at EN metal3 -9 $ROW_EN 1
@@ -357,7 +358,7 @@ proc build_dummy {} {
         short_device $device $rail
     }
     frame
-    label_at VSS metal1 0 0.25
+    label_at VSS metal1 0 0.05
     label_at VDD metal1 0 [expr {$::CELL_HEIGHT - 0.2}]
 }
 

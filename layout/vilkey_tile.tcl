@@ -3,7 +3,8 @@
 # Odd columns are mirrored and odd rows flipped, so neighbours share rails and wells
 # and a gradient across the tile reaches half A and half B alike. The ring's cells
 # carry the same wells and devices, all shorted to their rails. VBP, VSS and VDD of
-# the four rows meet on metal4 straps in the left ring column.
+# the four rows meet on metal4 straps in the left ring column, and the VDD strap
+# also takes the ring's outer VDD rails.
 
 set ::tile_build 1
 source [file join [file dirname [info script]] vilkey_cell.tcl]
@@ -75,21 +76,25 @@ foreach {net local strap_x} $straps {
         lappend ys $y
     }
     rect metal4 [expr {$strap_x - 0.2}] [::tcl::mathfunc::min {*}$ys] [expr {$strap_x + 0.2}] [::tcl::mathfunc::max {*}$ys]
-    label_at $net metal4 $strap_x [lindex $ys 0] 1
+    # the label sits between two vias, on metal4 alone
+    label_at $net metal4 $strap_x [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}] 1
 }
 
-# VDD rails of the row pairs, stacked up to a metal4 strap
+# VDD rails of the row pairs, stacked up to a metal4 strap, and the ring's two outer VDD
+# rails (the bottom and top dummy rows), whose n-wells would float otherwise
 set vdd_x -6.5
-set ys {}
+set ys [list [expr {0.2 - $CELL_HEIGHT}]]
 for {set row 0} {$row < $ROWS} {incr row 2} {
-    set y [expr {($row + 1) * $CELL_HEIGHT}]
+    lappend ys [expr {($row + 1) * $CELL_HEIGHT}]
+}
+lappend ys [expr {($ROWS + 1) * $CELL_HEIGHT - 0.2}]
+foreach y $ys {
     via1_at $vdd_x $y h
     via2_at $vdd_x $y
     via3_at $vdd_x $y
-    lappend ys $y
 }
 rect metal4 [expr {$vdd_x - 0.2}] [lindex $ys 0] [expr {$vdd_x + 0.2}] [lindex $ys end]
-label_at VDD metal4 $vdd_x [lindex $ys 0] 1
+label_at VDD metal4 $vdd_x [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}] 1
 
 # row and column ports
 for {set row 0} {$row < $ROWS} {incr row} {

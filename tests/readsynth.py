@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from vilkey.readout import COLUMNS, ROWS, cell_path
+from vilkey.readout import COLUMNS, ROWS, cell_node
 from vilkey.waveforms import Waveforms
 
 VDD = 0.4
@@ -29,8 +29,8 @@ def build(bits, dout_delay=3e-6, row_current=80e-9, rail_current=200e-9, overrid
             active = (time >= start + 1e-6) & (time < start + 20.5e-6)
             node_a = np.where(active, VDD if high else 0.0, 0.0)
             node_b = np.where(active, 0.0 if high else VDD, 0.0)
-            vectors[f"{cell_path(row, column)}.a"] = node_a
-            vectors[f"{cell_path(row, column)}.b"] = node_b
+            vectors[cell_node(row, column, "a")] = node_a
+            vectors[cell_node(row, column, "b")] = node_b
     for column in range(COLUMNS):
         dout = np.zeros_like(time)
         level = 0.0

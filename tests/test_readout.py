@@ -79,7 +79,7 @@ def test_unsettled_cell_is_not_read():
     def middle(time, node):
         return np.where(time >= start + 1e-6, 0.2, node)
 
-    path = "xdut.xarray.xt0_1.xc3_1.a"
+    path = "xdut.xarray.xt0_1.xc3_1_a"
     read = read_rows(readsynth.build(bits, overrides={path: middle}))
     assert read.settled().count(False) == 1
     assert read.bits_read() == 63
@@ -87,6 +87,6 @@ def test_unsettled_cell_is_not_read():
 
 def test_missing_cell_vector_fails():
     waves = readsynth.build(readsynth.pattern())
-    del waves.vectors["xdut.xarray.xt1_1.xc0_0.b"]
+    del waves.vectors["xdut.xarray.xt1_1.xc0_0_b"]
     with pytest.raises(WaveformError):
         read_rows(waves)

@@ -81,24 +81,7 @@ C {lab_pin.sym} 1780 230 2 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1740 200 0 0 {name=l15 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 1780 200 2 1 {name=l16 sig_type=std_logic lab=A}
 T {half B, same as MNA} 1700 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2280 200 0 0 {name=DA
-model=model__parasitic__diode_ps2dn
-area=99
-perim=40
-spiceprefix=X
-}
-C {lab_pin.sym} 2280 170 3 0 {name=l17 sig_type=std_logic lab=B}
-C {lab_pin.sym} 2280 230 1 0 {name=l18 sig_type=std_logic lab=VSS}
-T {island of half A on B, 9 x 11 um, estimate} 2220 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2800 200 0 0 {name=DB
-model=model__parasitic__diode_ps2dn
-area=99
-perim=40
-spiceprefix=X
-}
-C {lab_pin.sym} 2800 170 3 0 {name=l19 sig_type=std_logic lab=A}
-C {lab_pin.sym} 2800 230 1 0 {name=l20 sig_type=std_logic lab=VSS}
-T {island of half B on A, 9 x 11 um, estimate} 2740 245 0 0 0.2 0.2 {}
+T {the deep n-well islands are drawn, not symbols: their well capacitance to VSS comes with the extracted cell} 2220 245 0 0 0.2 0.2 {}
 T {header and resets} 140 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 460 0 0 {name=MH
 W=6

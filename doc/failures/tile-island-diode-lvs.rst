@@ -23,4 +23,8 @@ Fix
 With the two diodes taken out of the schematic the cell matched (`signoff extract` on a scratch
 configuration of kind analog). The extracted layout then carries the island's capacitance and loses only
 the diode's reverse leakage, which is far below the nodes' holding currents. The change to the schematic
-is not landed yet, because the schematic's benches have not been run without the diodes.
+landed with the tile (2026-12-22), and the schematic keeps a note that the islands are drawn, not symbols.
+Since then the cell's benches simulate the extracted cell and the macro's the extracted tile; runs
+without the diodes at tt: the cell bench (20 samples, every row met, extracted cell), the read bench
+(2 samples, 64 bits each) and the population (2 samples, settled 100%) with the extracted tile, all
+`signoff sim` on 2026-12-22. The other corners are run by CI.

@@ -9,9 +9,11 @@ READ_TIME = HIGH_US * 1e-6
 RAIL_BAND = 0.10
 
 
-def cell_path(row, column):
+def cell_node(row, column, node):
+    """Node a or b of a cell in the macro. The tile is simulated as extracted from its layout, a
+    flat netlist in which Magic joins the cell's instance name and its net with '_'."""
     tile = f"xt{row // 4}_{column // 4}"
-    return f"xdut.xarray.{tile}.xc{row % 4}_{column % 4}"
+    return f"xdut.xarray.{tile}.xc{row % 4}_{column % 4}_{node}"
 
 
 def near_rail(value, supply):
@@ -103,8 +105,8 @@ def read_rows(waves, rows=range(ROWS)):
 
         bits, settled, correct, valid_after = [], [], [], []
         for column in range(COLUMNS):
-            node_a = waves.at(f"{cell_path(row, column)}.a", sample)
-            node_b = waves.at(f"{cell_path(row, column)}.b", sample)
+            node_a = waves.at(cell_node(row, column, "a"), sample)
+            node_b = waves.at(cell_node(row, column, "b"), sample)
             bit = 1 if node_a > supply / 2 else 0
             is_settled = near_rail(node_a, supply) and near_rail(node_b, supply)
             dout = waves.at(f"dout{column}", sample)

@@ -58,11 +58,41 @@ power-up, VDD, VDDH, IREF and TRIM must be stable for 200 us before the first RO
 107 us to settle within 2 mV (bias_startup at ss_cold, pbias bench, schematic), and the power-up bench reads
 row 0 after that wait.
 
+## The drawn tile
+
+![The 4 x 4 tile in its ring of dummy cells, with the VBP, VSS and VDD straps in the left ring column](doc/img/vilkey_tile.png)
+
+The tile (layout/vilkey_tile.tcl, drawn by Magic in batch from `make layout`; picture written by
+layout/tile_picture.py with `make picture`) holds 4 x 4 bit cells of 36 x 22 um in a ring of 20 dummy
+cells. Each cell is mirror-symmetric about the line between its halves, each half on its own deep n-well
+island whose n-well ring carries the half's PMOS and whose p-well holds its NMOS, both on the other half's
+node. The tile mirrors odd columns and flips odd rows, so neighbours share rails and a gradient reaches A
+and B alike. The dummies carry the same wells and devices, all shorted, and LVS drops them. The row bias
+mirror (layout/vilkey_rowbias.tcl) is drawn beside it as its own cell.
+
+| Block | Area, um2 (extracted layout, `signoff run signoff/vilkey_tile.toml`, 2026-12-22) |
+|---|---|
+| vilkey_tile, with its dummy ring | 28,567 (216 x 132 um) |
+| vilkey_cell | 802 |
+| vilkey_rowbias | 270 |
+| macro, estimated | at least 116,400: four tiles and eight row bias mirrors as drawn; the reference, the bias loop and the eight level shifters are not drawn and not counted |
+
+The same run passed drc (the kit's KLayout deck and Magic's full rules), lvs and pex for the tile, the cell
+and the row bias mirror, met tile_settled with 100% of the cells settled in every one of 10 samples at each
+of the five corners (tile bench on signoff's extraction of the tile, with stand-ins for the undrawn bias
+blocks written in benches/tile.sp), and caught the planted layout fault tile_pitch (a 35.8 um cell pitch,
+which brings mirrored islands 6.1 um apart) by drc.
+
+The macro's benches in signoff/vilkey.toml simulate the extracted tile, cell and row bias mirror. For the
+tile they take signoff's extraction with the 740 shorted dummies dropped and parallel fingers merged,
+every wire capacitance kept (layout/merge_fingers.py, doc/failures/tile-extracted-read-cpu.rst); signoff
+matches that netlist with the schematic before a bench uses it.
+
 ## Results
 
-All figures come from transistor-level simulation of the schematic (leaf netlists from xschem, no layout
-yet). Nothing here comes from the model or an extracted layout, because neither exists yet. Two sources are
-used, and each row names its own:
+The table below comes from transistor-level simulation of the schematic (leaf netlists from xschem) before
+the tile was drawn. Nothing here comes from the model, which does not exist yet. The runs on the extracted
+tile follow the table. Two sources are used, and each row names its own:
 
 - CI: a run of `.ci/run` on a clean clone of commit fe3d6b3, stopped after 29 minutes because it would not
   have finished inside CI's limit (see CI time). By then it had run the tests, the bias bench, the read bench
@@ -98,6 +128,24 @@ gave an unstable fraction of 0 to 6.25%, mean 2.3%; the tt population now reads 
 (signoff/pending). Blank cells were not run at that corner. The other blocks' rows and the crossings are in
 doc/headroom.rst and doc/crossings.rst.
 
+Runs on the extracted tile and cell at tt, 2026-12-22 (`signoff sim signoff/vilkey.toml BENCH --corner tt`,
+extracted layout of the tile, the cell and the row bias mirror, schematic of the other blocks):
+
+| Figure (bench, samples) | Limit | Extracted, tt | Schematic, tt (table above) |
+|---|---|---|---|
+| bits read of 64 (read, 2) | at least 61 | 64, 64 | 64, 64 |
+| DOUT valid after enable, us (read, 2) | at most 20 | 4.5, 6.5 | 6.7, 7.0 |
+| bits equal at 200 ns and 50 ns maximum steps (steps, 2) | 64 | 64, 64 | 64, 64 |
+| settled cells, mean % (population, 2) | at least 95 | 100 | 100 |
+| ones, mean % (population, 2) | 40 to 60 | 56.3 | 49.6 |
+| row current, every row, nA (population, 2) | 72 to 88 | 79.0 to 79.2 | 79.2 to 81.3 |
+| VDD current while reading, every row, nA (population, 2) | at most 360 | at most 220 | at most 222 |
+| cell settling, us (cell, 20 rows of 8, extracted cell) | at most 13 | 8.4 | 9.2 |
+| holding current of a settled node, nA (cell, 20, extracted cell) | at least 2.5 at ff_hot | 11.5 | 12.8 |
+
+The schematic column's population figures are of 20 samples and the extracted column's of 2, so the ones
+fraction is not compared here. CI runs every corner on the extracted tile.
+
 ## Running it
 
 Two commands on a fresh machine, from the top of the repository:
@@ -105,13 +153,14 @@ Two commands on a fresh machine, from the top of the repository:
 | Command | What it does |
 |---|---|
 | `make read` | netlists the leaves, sets up the Python environment, reads the macro at typical with seeds 1 and 2 (the read_tt row's two samples) and prints the 64-bit word of seed 1 |
-| `make check` | runs the Python tests and then `signoff run signoff/vilkey.toml`, the whole sign-off |
+| `make check` | runs the Python tests, draws the layouts (`make layout`) and then the whole sign-off: `signoff run signoff/vilkey_tile.toml` (the drawn tile) and `signoff run signoff/vilkey.toml` (the macro) |
 
 CI runs `.ci/run`, which installs what it needs, calls `make check` and prints `signoff/pending`.
 `make crossings` runs each block's bench once at the crossings of the ranges that CI leaves out
 (doc/crossings.rst).
 
-The project needs these tools of the machine image: ngspice, xschem, the SKY130 kit under `$PDK_ROOT`
+The project needs these tools of the machine image: ngspice, xschem, Magic, KLayout (for `make picture`
+and inside signoff), the SKY130 kit under `$PDK_ROOT`
 (`/opt/pdk` by default) and `signoff`, the sign-off command of this machine. `signoff run` judges every
 row of the specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, which holds every row not met yet and every
@@ -123,14 +172,19 @@ part of the specification not built yet. Python 3 with numpy, scipy and pytest i
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols: `vilkey_reference`, `vilkey_pbias`, `vilkey_rowbias`, `vilkey_cell`, `vilkey_shifter` |
-| `spice/` | the levels above: `vilkey_tile` (4 x 4 cells), `vilkey_array` and `vilkey` (written by `make_array.py`) |
+| `spice/` | the levels above: `vilkey_tile` (4 x 4 cells, the tile's schematic), `vilkey_array` and `vilkey` (written by `make_array.py`, with estimated wire loads between the tiles) |
+| `layout/` | Magic Tcl scripts of the cell, the tile and the row bias mirror, the extraction's reduction for the macro's benches and the tile's picture |
 | `benches/` | plain ngspice decks, the stimulus (written by `make_stimulus.py` from the read schedule), the population command bench and the crossings configuration |
 | `model/` | Python: read schedule, waveform readout and population figures (the bit model comes later) |
-| `tests/` | pytest, with the inputs we wrote in `tests/cases/` |
-| `signoff/` | the locked limits, our configuration `vilkey.toml` and the pending list |
+| `tests/` | pytest, with the inputs we wrote in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the locked limits, our configurations `vilkey.toml` (the macro) and `vilkey_tile.toml` (the drawn tile) and the pending list |
 | `doc/` | design review, headroom, crossings, and one note for each design failure under `doc/failures/` |
 
 ## Simulation time
+
+On the extracted tile (reduced as above) a read took 454 s of CPU for the read bench's two samples at tt,
+about 227 s a read (`signoff sim`, 2026-12-22); on signoff's unreduced extraction one read ran into the
+bench's 10-minute limit (doc/failures/tile-extracted-read-cpu.rst). The figures below are of the schematic.
 
 One read of the whole macro (8 rows in 177 us, about 1,500 kit devices) takes about 190 s of CPU on one
 thread at tt: 140 s of transient over 3,024 time points at about 11 Newton iterations each, and the rest in
@@ -155,13 +209,8 @@ it: with it a W 10, nf 2 LVT PMOS carries about 17% more current, and without it
 
 ## CI time
 
-Two whole runs of `.ci/run` were made on clean clones in other folders, with an empty HOME and a copy of
-shared/ beside them, on this machine's 8 cores. The first, of commit fe3d6b3, was stopped after 29 minutes:
-it had run the tests, the bias and read benches and 30 of the 100 population samples, at about one sample a
-minute, which put the whole run near 125 minutes, over CI's 120. The trim search then read each code from an
-operating point instead of a transient, and the step bench's fine read moved from 20 ns to 50 ns. The second
-run, of commit 8a1fd0c, had run the tests (38 passed), the bias and read benches and 22 population samples
-after 18 minutes (tt at about two samples a minute, which is twice the first run's pace), and was still
-running when this was written, so its total and its verdict are not known here. From the pace of each
-corner we expect it to take 80 to 90 minutes. That would not fit on a 2-core machine (signoff/pending).
-
+The CI run of the previous landing (stop 10, commit 878552e, schematic tile) passed in 2,881 s on this
+machine's 8 cores. Since then the macro's benches take the extracted tile, about 20% more CPU a read
+(Simulation time), and CI also draws the layouts and runs signoff/vilkey_tile.toml, which took about
+five minutes here. The total of this tree's CI run is not known when this is written. It would not fit
+on a 2-core machine (signoff/pending).
