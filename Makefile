@@ -8,7 +8,7 @@ LEAVES := vilkey_reference vilkey_pbias vilkey_rowbias vilkey_cell vilkey_shifte
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists layout picture venv read test check signoff crossings clean
+.PHONY: all netlists gds layout picture venv read test check signoff crossings clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := vilkey_cell vilkey_tile vilkey_rowbias
@@ -41,7 +41,10 @@ build/layout/vilkey_tile_merged.spice: build/layout/vilkey_tile.gds layout/merge
 	signoff extract signoff/vilkey_tile.toml vilkey_tile
 	python3 layout/merge_fingers.py build/extracted/vilkey_tile.spice $@
 
-layout: $(DRAWN:%=build/layout/%.gds) build/layout/vilkey_tile_merged.spice
+# the drawn blocks alone (a planted layout fault builds only these), then with the tile's reduction
+gds: $(DRAWN:%=build/layout/%.gds)
+
+layout: gds build/layout/vilkey_tile_merged.spice
 
 # the README's picture of the tile (committed; written by layout/tile_picture.py)
 picture: build/layout/vilkey_tile.gds
