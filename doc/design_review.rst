@@ -326,7 +326,8 @@ same day on the extracted tile and cell; CI runs both configurations at every co
        (2.9 and 4.35 um2). Each NMOS's junction on its half's node equals the schematic's 0.29 um2; its
        junction on VSS is 0.58 um2 against 0.435 um2, because the layout does not share the two outer
        source ends of its two 2-finger devices (read in build/layout/vilkey_tile_merged.spice).
-     - cell_hold on the extracted cell in CI (11.5 nA lowest of 20 samples at tt), tile_settled at ff_hot
+     - cell_hold on the extracted cell: 11.5 nA lowest of 20 samples at tt, but missed at ff_hot in the
+       first CI run (pending, doc/failures/cell-extracted-ff-hot-sag.rst); tile_settled at ff_hot
    * - Dummy ring and its wells
      - an unterminated edge cell sees other neighbours than an inner one, and a floating well drifts
      - costs margin on ones at the tile's edge

@@ -144,7 +144,12 @@ extracted layout of the tile, the cell and the row bias mirror, schematic of the
 | holding current of a settled node, nA (cell, 20, extracted cell) | at least 2.5 at ff_hot | 11.5 | 12.8 |
 
 The schematic column's population figures are of 20 samples and the extracted column's of 2, so the ones
-fraction is not compared here. CI runs every corner on the extracted tile.
+fraction is not compared here. CI runs every corner on the extracted tile. Its first run on the drawn
+blocks (commit 6638389, 2026-12-22) met settled, dout_valid and every other row of the macro's benches at
+every corner, and missed five of the cell bench's own rows on the extracted cell: at ff_hot a high node
+of two samples stayed just outside its 10% band, and at ss_cold the column lagged its node by up to
+2.23 us against 2 (signoff/pending, doc/failures/cell-extracted-ff-hot-sag.rst and
+doc/failures/cell-extracted-column-lag.rst).
 
 ## Running it
 
@@ -210,7 +215,8 @@ it: with it a W 10, nf 2 LVT PMOS carries about 17% more current, and without it
 ## CI time
 
 The CI run of the previous landing (stop 10, commit 878552e, schematic tile) passed in 2,881 s on this
-machine's 8 cores. Since then the macro's benches take the extracted tile, about 20% more CPU a read
-(Simulation time), and CI also draws the layouts and runs signoff/vilkey_tile.toml, which took about
-five minutes here. The total of this tree's CI run is not known when this is written. It would not fit
-on a 2-core machine (signoff/pending).
+machine's 8 cores. The run of commit 6638389, the first with the drawn blocks, took 4,734 s (79 minutes)
+on a clean clone with an empty HOME: it drew the layouts, ran signoff/vilkey_tile.toml (SIGNOFF PASS, the
+spec check in 107 s) and then signoff/vilkey.toml, whose benches took 4,580 s with the extracted tile.
+It ended in SIGNOFF FAIL on the five cell rows that signoff/pending now lists. It would not fit on a
+2-core machine (signoff/pending).
