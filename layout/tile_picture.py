@@ -13,7 +13,7 @@ view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-index = view.load_layout(gds, 0)  # noqa: F821 (given with -rd)
+view.load_layout(gds, 0)  # noqa: F821 (given with -rd)
 view.load_layer_props(lyp)  # noqa: F821
 view.max_hier()
 view.zoom_fit()

@@ -15,15 +15,19 @@ dout_valid) passed at every corner in the same run.
 Cause
 -----
 
-Not established. At 0.44 V and 70 C the high node's holding current is what its PMOS supplies beyond the
-forward-biased junctions that the node, as a body, feeds. One difference read in the extraction: each
-half's NMOS (W 2, L 2, body on the other node) is drawn as two devices of two fingers, so its junction on
-VSS is 0.58 um2 where the schematic's single four-finger device assumed 0.435 um2, and the n+ area in
-that p-well is 0.87 against 0.725 um2 (20% more). The extraction also adds about 32 fF of wire and well
-capacitance to each node, which changes no DC current. No run has yet isolated the junction area.
+The drawn NMOS junction on VSS. At 0.44 V and 70 C the high node's holding current is what its PMOS
+supplies beyond the forward-biased junctions that the node, as a body, feeds. Each half's NMOS (W 2, L 2,
+body on the other node) is drawn as two devices of two fingers, so its junction on VSS is 0.58 um2 where
+the schematic's single four-finger device assumed 0.435 um2, and the n+ area in that p-well is 0.87
+against 0.725 um2 (20% more). One ngspice run on a copy of the CI run's ff_hot sample 9 deck (same seed,
+ngbehavior=hsa as signoff sets it) gave the CI's figures (11.16%, 5e-12 nA); the same deck with each of
+those fingers' VSS-side area and perimeter cut to the schematic's share gave 9.93% and 3.4 nA, inside
+both rows, though with little margin (extracted cell, 2026-12-22). The extraction's 32 fF on each node
+changes no DC current.
 
 Fix
 ---
 
-Not fixed yet (signoff/pending). The next attempt is to draw the NMOS so that its fingers share their
-source ends, as the schematic assumed, and rerun the cell bench at ff_hot.
+Not fixed yet (signoff/pending). The two 2-finger rows cannot share an end inside the 6.4 um p-well hole,
+so the next attempt needs a wider hole for one four-finger row, as the schematic assumed, or more holding
+current in the circuit; either is rerun at ff_hot under mismatch.
