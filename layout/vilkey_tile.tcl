@@ -16,7 +16,8 @@ box 0 0 0 0
 set ROWS 4
 set COLUMNS 4
 
-# leaf cells
+# leaf cells; load would otherwise paint over a previous build's .mag files
+file delete -force vilkey_dummy.mag vilkey_tile.mag
 cellname rename (UNNAMED) vilkey_cell
 build_cell
 save vilkey_cell
