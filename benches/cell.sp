@@ -114,6 +114,9 @@ bpull_b0 xcell0.b 0 i = v(ramp)*(v(state0) > {vdd}/2 ? 0 : 1)
 bpush_a1 0 xcell1.a i = v(ramp)*(v(state1) > {vdd}/2 ? 0 : 1)
 bpush_b1 0 xcell1.b i = v(ramp)*(v(state1) > {vdd}/2 ? 1 : 0)
 
+* Under the trapezoidal rule the row's I(VDD) alternated by about 1.5 uA and the discharged nodes by 0.8 mV on
+* every 200 ns step (ff_hot and ss_cold, extracted cell); gear does not ring.
+.options method=gear
 .csparam vdd_level={vdd}
 
 .control

@@ -23,12 +23,12 @@ rtrim3 trim3_drive trim3 1k
 xref iref trim0 trim1 trim2 trim3 vbn 0 vilkey_reference
 xdut vbn feed vbp vdd vddh 0 vilkey_pbias
 
-* one row: switch, diode stand-in and its 0.5 pF line
+* one row: switch, a stand-in for the row diode (W 16, L 2) and its 0.5 pF line
 vrow row_drive 0 dc 0 pwl(0 0 1 0)
 rrow row_drive row_gate 1k
 xswitch feed row_gate switch_out 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 vswitch switch_out vgn 0
-xdiode vgn vgn diode_source diode_source sky130_fd_pr__nfet_01v8_lvt L=2 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xdiode vgn vgn diode_source diode_source sky130_fd_pr__nfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 vdiode diode_source 0 0
 xrowline vgn 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
 

@@ -17,7 +17,7 @@ xfo2 feed2 fpd feedsup feedsup sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0
 xfo3 feed3 fpd feedsup feedsup sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfor feedr fpd feedsup feedsup sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VBP stand-in: the PMOS bias loop's replica (four cell halves on their own headers, NMOS on the
+* VBP stand-in: the PMOS bias loop's replica (four cell halves on their own headers, NMOS as the cell's on the
 * line of an always-enabled row bias mirror) with its midpoint held at VDD/2. An ideal amplifier
 * drives VBP through 1 GOhm into 1 nF, so the operating point solves the loop and VBP then holds
 * through the 89 us transient, as the real loop holds it within a few mV.
@@ -29,10 +29,10 @@ xrp0 mid vbp vhr mid sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35
 xrp1 mid vbp vhr mid sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xrp2 mid vbp vhr mid sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xrp3 mid vbp vhr mid sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xrn0 mid vgnr 0 mid sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
-xrn1 mid vgnr 0 mid sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
-xrn2 mid vgnr 0 mid sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
-xrn3 mid vgnr 0 mid sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
+xrn0 mid vgnr 0 mid sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xrn1 mid vgnr 0 mid sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xrn2 mid vgnr 0 mid sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xrn3 mid vgnr 0 mid sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 ehalf half 0 vdd 0 0.5
 eamp ampout 0 mid half 1000
 ramp ampout vbp 1g

@@ -10,7 +10,9 @@ rail's headroom.
 The tables give Vgs and Vds of the devices that carry a set current, at trim code 8 with 20 nA into IREF,
 without mismatch. The figures come from ``signoff sim signoff/vilkey.toml BENCH --corner CORNER`` on the
 schematic: ``reference`` for the reference diode, ``rowbias`` (with a stand-in 80 nA feed from VDDH) for the
-row diode and its switch, and ``pbias`` for the feed and the bias loop.
+row diode and its switch, and ``pbias`` for the feed and the bias loop. The row diode's and switch's figures
+are from runs of 2026-12-23 on the extracted row bias mirror (W 16, nf 2, drawn); the others are from the
+schematic.
 
 Reference and row
 -----------------
@@ -32,20 +34,20 @@ Reference and row
      - 0.201
      - 0.240
      - 0.296
-   * - row diode (LVT, W 32, L 2, nf 4), 80 nA
+   * - row diode (LVT, W 16, L 2, nf 2), 80 nA
      - Vgs = Vds (V)
-     - 0.298
-     - 0.345
-     - 0.235
-     - 0.271
-     - 0.326
+     - 0.322
+     - 0.368
+     - 0.262
+     - 0.294
+     - 0.351
    * - feed switch (nfet_01v8, W 0.42, L 0.5, gate at VDDH)
      - Vds (mV)
-     - 0.63
-     - 0.91
-     - 0.53
-     - 0.57
-     - 0.71
+     - 0.61
+     - 0.92
+     - 0.50
+     - 0.55
+     - 0.69
 
 The row diode's Vgs is also the Vgs of every cell NMOS of the enabled row. The cell NMOS sits at the pair's
 balance point with its drain and body near VDD/2, so it stays in saturation (Vds of at least 4 Ut) down to

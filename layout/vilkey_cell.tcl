@@ -70,14 +70,13 @@ proc half_devices {side} {
     stap p [expr {$x0 + 9.9}] [expr {$y0 + 1.5}] [expr {$x0 + 10.35}] [expr {$y0 + 6.5}]
     stap n [expr {$x0 + 10.9}] [expr {$y0 + 1.5}] [expr {$x0 + 11.35}] [expr {$y0 + 6.5}]
 
-    # half's PMOS (W 20 as 4 x 5) and NMOS (W 2 L 2 as two of 2 x 0.5)
+    # half's PMOS (W 20 as 4 x 5) and NMOS (W 1 L 2 as 2 x 0.5)
     lappend placed [smos pfetlvt [expr {$x0 + 0.8}] [expr {$y0 + 1.5}] 5 0.35 4] VSS
     lappend placed [smos nfetlvt [expr {$x0 + 4.7}] [expr {$y0 + 1.9}] 0.5 2 2] VSS
-    lappend placed [smos nfetlvt [expr {$x0 + 4.7}] [expr {$y0 + 4.3}] 0.5 2 2] VSS
 
     # reset switch and output (or dummy) inverter's NMOS in the centre column
     lappend placed [smos nfet -2.2 3.95 0.42 0.15 1] VSS
-    lappend placed [smos nfetlvt -2.3 6.3 3 0.5 2] VSS
+    lappend placed [smos nfetlvt -2.3 6.3 5 0.5 2] VSS
 
     # column pull-down (dummy load on B) at the outer edge
     lappend placed [smos nfetlvt -17.7 4.65 4 0.5 2 right] VSS
@@ -134,7 +133,6 @@ proc half {side} {
     set xn [expr {$x0 + 7.135}]
     svia1 $xn [expr {$y0 + 7.5}]
     svia1 $xn [expr {$y0 + 3.4}]
-    svia1 $xn [expr {$y0 + 5.8}]
     srect metal2 [expr {$xn - 0.13}] [expr {$y0 + 3.24}] [expr {$xn + 0.13}] [expr {$y0 + 7.66}]
 
     # Own node across to the other island's taps: metal2 on this side, metal3 beyond the
@@ -152,7 +150,6 @@ proc half {side} {
     srect metal2 -2.63 5.21 -1.485 5.53
 
     # island NMOS sources to the bottom rail
-    srect metal1 [expr {$x0 + 9.31}] [expr {$y0 + 2.4}] [expr {$x0 + 9.54}] [expr {$y0 + 3.8}]
     srect metal1 [expr {$x0 + 4.9}] 0.3 [expr {$x0 + 5.2}] [expr {$y0 + 1.7}]
 
     # VBP to the PMOS gates
@@ -178,12 +175,12 @@ proc half {side} {
     # reset switch and output (or dummy) inverter's NMOS in the centre column
     srect metal1 -1.5 3.45 -0.485 3.75
     srect metal1 -0.715 0.3 -0.485 6.1
-    smcon -2.5 9.775
-    svia1 -2.5 9.775
+    smcon -2.5 11.775
+    svia1 -2.5 11.775
 
     # inverter output: up the centre, across to the column pull-down's gate
-    svia1 -1.365 10.3
-    srect metal2 -1.495 10.3 -1.235 19.5
+    svia1 -1.365 12.3
+    srect metal2 -1.495 11.0 -1.235 19.5
     svia2 -1.365 11.2
     srect metal3 -15.8 11.05 -1.185 11.35
     svia2 -15.55 11.2

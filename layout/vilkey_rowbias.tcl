@@ -30,10 +30,10 @@ rect dnwell {*}$deep
 rect nwell [expr {$deep_x1 - 0.4}] [expr {$deep_y1 - 0.4}] [expr {$deep_x2 + 0.4}] [expr {$deep_y2 + 0.4}]
 wipe nwell {*}$hole
 
-# row diode, four fingers, drains tied to the gate bar on li
-set diode [mos nfetlvt 2.23 3.23 8 2 4]
+# row diode, W 16 as two fingers of 8, drain tied to the gate bar on li
+set diode [mos nfetlvt 2.23 3.23 8 2 2]
 set diode_top [dict get $diode top]
-foreach k {1 3} {
+foreach k {1} {
     set cx [lindex [dict get $diode columns] $k]
     rect li [expr {$cx - 0.085}] $diode_top [expr {$cx + 0.085}] [expr {$diode_top + 0.56}]
 }

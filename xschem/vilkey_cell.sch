@@ -25,14 +25,14 @@ C {lab_pin.sym} 180 200 0 0 {name=l3 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 200 2 1 {name=l4 sig_type=std_logic lab=B}
 T {half A, W 20 keeps VBP near 0.11 V at sf, 0 C, 0.36 V} 140 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 200 0 0 {name=MNA
-W=2
+W=1
 L=2
-nf=4
+nf=2
 mult=1
-ad=0.29
-pd=3.16
-as=0.435
-ps=4.74
+ad=0.145
+pd=1.58
+as=0.29
+ps=3.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -42,7 +42,7 @@ C {lab_pin.sym} 740 170 2 1 {name=l5 sig_type=std_logic lab=A}
 C {lab_pin.sym} 740 230 2 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 700 200 0 0 {name=l7 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 740 200 2 1 {name=l8 sig_type=std_logic lab=B}
-T {half A, L 2 as the row diode, narrow fingers for small junctions} 660 245 0 0 0.2 0.2 {}
+T {half A, L 2 as the row diode, one two-finger device so the high node's junctions stay small at ff_hot} 660 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 200 0 0 {name=MPB
 W=20
 L=0.35
@@ -63,14 +63,14 @@ C {lab_pin.sym} 1220 200 0 0 {name=l11 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1260 200 2 1 {name=l12 sig_type=std_logic lab=A}
 T {half B, same as MPA} 1180 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 200 0 0 {name=MNB
-W=2
+W=1
 L=2
-nf=4
+nf=2
 mult=1
-ad=0.29
-pd=3.16
-as=0.435
-ps=4.74
+ad=0.145
+pd=1.58
+as=0.29
+ps=3.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -142,14 +142,14 @@ C {lab_pin.sym} 1260 460 2 1 {name=l32 sig_type=std_logic lab=VSS}
 T {reset, minimum junction on B} 1180 505 0 0 0.2 0.2 {}
 T {output inverter and its dummy} 140 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 720 0 0 {name=MINA
-W=6
+W=10
 L=0.5
 nf=2
 mult=1
-ad=0.87
-pd=6.58
-as=1.74
-ps=13.16
+ad=1.45
+pd=10.58
+as=2.9
+ps=21.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -159,7 +159,7 @@ C {lab_pin.sym} 220 690 2 1 {name=l33 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 220 750 2 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 720 0 0 {name=l35 sig_type=std_logic lab=A}
 C {lab_pin.sym} 220 720 2 1 {name=l36 sig_type=std_logic lab=VSS}
-T {output inverter, YA falls in about 1.5 us at ss_cold} 140 765 0 0 0.2 0.2 {}
+T {output inverter, W 10 so YA and its wire fall within 1 us at ss_cold} 140 765 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 720 0 0 {name=MIPA
 W=0.84
 L=0.5
@@ -180,14 +180,14 @@ C {lab_pin.sym} 700 720 0 0 {name=l39 sig_type=std_logic lab=A}
 C {lab_pin.sym} 740 720 2 1 {name=l40 sig_type=std_logic lab=VDD}
 T {trip point near mid-supply at ss_cold} 660 765 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 720 0 0 {name=MINB
-W=6
+W=10
 L=0.5
 nf=2
 mult=1
-ad=0.87
-pd=6.58
-as=1.74
-ps=13.16
+ad=1.45
+pd=10.58
+as=2.9
+ps=21.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt

@@ -478,7 +478,7 @@ C {lab_pin.sym} 220 1050 2 1 {name=p97 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 220 1110 2 1 {name=p98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 1080 0 0 {name=p99 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 220 1080 2 1 {name=p100 sig_type=std_logic lab=VSS}
-T {replica row diode, a quarter of W 32} 140 1125 0 0 0.2 0.2 {}
+T {replica row diode, 20 nA into W 8, so each replica NMOS of W 2 carries a cell half's 5 nA} 140 1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1080 0 0 {name=MRP0
 W=20
 L=0.35
@@ -573,7 +573,7 @@ C {lab_pin.sym} 2020 1050 2 1 {name=p117 sig_type=std_logic lab=M}
 C {lab_pin.sym} 2020 1110 2 1 {name=p118 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 1080 0 0 {name=p119 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 2020 1080 2 1 {name=p120 sig_type=std_logic lab=M}
-T {cell NMOS half} 1940 1125 0 0 0.2 0.2 {}
+T {cell NMOS half, W 2 at the cell's 5 nA, for less mismatch} 1940 1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MRN1
 W=2
 L=2
@@ -592,7 +592,7 @@ C {lab_pin.sym} 220 1270 2 1 {name=p121 sig_type=std_logic lab=M}
 C {lab_pin.sym} 220 1330 2 1 {name=p122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 1300 0 0 {name=p123 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 220 1300 2 1 {name=p124 sig_type=std_logic lab=M}
-T {cell NMOS half} 140 1345 0 0 0.2 0.2 {}
+T {cell NMOS half, W 2 at the cell's 5 nA, for less mismatch} 140 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1300 0 0 {name=MRN2
 W=2
 L=2
@@ -611,7 +611,7 @@ C {lab_pin.sym} 580 1270 2 1 {name=p125 sig_type=std_logic lab=M}
 C {lab_pin.sym} 580 1330 2 1 {name=p126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1300 0 0 {name=p127 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 580 1300 2 1 {name=p128 sig_type=std_logic lab=M}
-T {cell NMOS half} 500 1345 0 0 0.2 0.2 {}
+T {cell NMOS half, W 2 at the cell's 5 nA, for less mismatch} 500 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1300 0 0 {name=MRN3
 W=2
 L=2
@@ -630,7 +630,7 @@ C {lab_pin.sym} 940 1270 2 1 {name=p129 sig_type=std_logic lab=M}
 C {lab_pin.sym} 940 1330 2 1 {name=p130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 1300 0 0 {name=p131 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 940 1300 2 1 {name=p132 sig_type=std_logic lab=M}
-T {cell NMOS half} 860 1345 0 0 0.2 0.2 {}
+T {cell NMOS half, W 2 at the cell's 5 nA, for less mismatch} 860 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 1300 0 0 {name=MH1
 W=4
 L=1

@@ -130,9 +130,9 @@ N 20 0 40 0 {lab=VSS}
 C {devices/lab_pin.sym} 40 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {feed switch, 1.4 V of overdrive at 0.3 V, so under 1 mV at 80 nA} 60 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M6
-W=32
+W=16
 L=2
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -151,7 +151,7 @@ N 420 30 420 50 {lab=VSSR}
 C {devices/lab_pin.sym} 420 50 1 0 {name=l23 sig_type=std_logic lab=VSSR}
 N 420 0 440 0 {lab=VSSR}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l24 sig_type=std_logic lab=VSSR}
-T {row diode, 32 cell NMOS units at 2.5 nA each, so a cell near 5 nA at balance} 460 20 0 0 0.2 0.2 {}
+T {row diode, 16 cell NMOS units at 5 nA each, so a cell near 5 nA at balance} 460 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M7
 W=0.42
 L=0.5
