@@ -241,7 +241,9 @@ Second round: the symmetric cell
    * - The high node sagged under the other half's junctions at ff_hot (found here)
      - with NMOS W 1 the high node held only 0.3 to 3.5 nA within its band
      - blocks settled at ff_hot
-     - NMOS W 2 in four narrow fingers and PMOS W 20, nf 4 (doc/failures/cell-high-node-junctions.rst).
+     - NMOS W 2 in four narrow fingers and PMOS W 20, nf 4 (doc/failures/cell-high-node-junctions.rst); on
+       the extracted cell the NMOS became one W 1 device of two fingers with a W 16 row diode
+       (doc/failures/cell-extracted-ff-hot-sag.rst).
      - cell_hold, cell_margin at ff_hot
    * - A narrow header moved the cell off the replica's balance (found here)
      - a W 1 header dropped 14 mV at ss_cold, so the cell balanced at 150 mV against the replica's 180 mV
@@ -252,8 +254,10 @@ Second round: the symmetric cell
    * - Near-balanced cells settled late at ss_cold (found here)
      - the slowest of 160 cells took 18 to 20 us
      - blocks settled
-     - The larger halves bring the time constant to 1.44 us (doc/failures/cell-slow-decision.rst).
-     - cell_settle, settled
+     - The larger halves bring the time constant to 1.44 us (doc/failures/cell-slow-decision.rst). On the
+       extracted cell the slowest of 160 cells takes 12.87 us at ss_cold against 13, and 2 of 640 cells on
+       80 seeds took over 12 us (doc/failures/cell-settle-tail-ss-cold.rst).
+     - cell_settle, settled; pending: cell-settle-tail-ss-cold
    * - The column driver leaked at the fast-PMOS corners (found here)
      - a zero column could not fall at fs, and rising columns were 3 to 8 us late at ss_cold
      - blocks dout_valid
@@ -290,7 +294,9 @@ Layout cases
 The drawn tile (layout/vilkey_cell.tcl, layout/vilkey_tile.tcl, layout/vilkey_rowbias.tcl). The runs are
 `signoff run signoff/vilkey_tile.toml` on 2026-12-22 (drc, lvs, pex, tile_settled at five corners with
 10 samples each, the layout fault) and `signoff sim signoff/vilkey.toml BENCH --corner tt` runs of the
-same day on the extracted tile and cell; CI runs both configurations at every corner.
+same day on the extracted tile and cell; after the cell's NMOS and inverter were redrawn, `signoff run
+signoff/vilkey_tile.toml --only drc,lvs`, the tile bench at five corners (10 samples each) and the cell
+bench at five corners (20 samples each) on 2026-12-23. CI runs both configurations at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -323,11 +329,12 @@ same day on the extracted tile and cell; CI runs both configurations at every co
      - the forward-biased junctions set the high node's holding current at ff_hot
      - costs margin on settled at ff_hot
      - The PMOS drain and source areas and perimeters in the reduced extraction equal the schematic's
-       (2.9 and 4.35 um2). Each NMOS's junction on its half's node equals the schematic's 0.29 um2; its
-       junction on VSS is 0.58 um2 against 0.435 um2, because the layout does not share the two outer
-       source ends of its two 2-finger devices (read in build/layout/vilkey_tile_merged.spice).
-     - cell_hold on the extracted cell: 11.5 nA lowest of 20 samples at tt, but missed at ff_hot in the
-       first CI run (pending, doc/failures/cell-extracted-ff-hot-sag.rst); tile_settled at ff_hot
+       (2.9 and 4.35 um2). Each NMOS is one W 1, L 2 device of two fingers sharing its drain on the half's
+       node: 0.145 um2 there and 0.29 um2 on VSS, as in the schematic (read in
+       build/layout/vilkey_tile_merged.spice, 2026-12-23). The first drawing's two 2-finger devices put
+       0.58 um2 on VSS and the high node sagged at ff_hot (doc/failures/cell-extracted-ff-hot-sag.rst).
+     - cell_hold and cell_margin on the extracted cell: 7.4 nA and 7.39% at ff_hot, sample 9 (signoff sim,
+       2026-12-23); tile_settled at ff_hot
    * - Dummy ring and its wells
      - an unterminated edge cell sees other neighbours than an inner one, and a floating well drifts
      - costs margin on ones at the tile's edge
@@ -348,4 +355,20 @@ same day on the extracted tile and cell; CI runs both configurations at every co
      - The stand-ins are written in benches/tile.sp. The macro's rows settled and dout_valid run the real
        blocks with the extracted tile.
      - tile_settled; settled and dout_valid in CI
+   * - Wire capacitance on the column driver's path (found here)
+     - the extracted cell carries about 8 fF on ya and 6.5 fF on COL that the schematic did not
+     - blocks cell_column_lag at ss_cold
+     - Output inverter W 10 (doc/failures/cell-extracted-column-lag.rst): lag 1.82 us at most at ss_cold.
+     - cell_column_lag, cell_column
+   * - ENB runs beside VBP in the cell (found here)
+     - 3.47 fF from ENB to VBP in each cell steps VBP down by about 30 mV at enable in the row bench
+     - costs settling of near-balanced cells
+     - Open: taking the capacitance out of the netlist did not shorten the slowest cell on 80 seeds
+       (doc/failures/cell-settle-tail-ss-cold.rst).
+     - cell_settle; pending: cell-settle-tail-ss-cold
+   * - A rebuild painted the new tile over the previous build's (found here)
+     - Magic loads a tile .mag left in the build folder
+     - false DRC errors on a designer's rebuild; none in a clean clone
+     - The tile script deletes the old tile and dummy first (doc/failures/tile-stale-mag-rebuild.rst).
+     - drc
 

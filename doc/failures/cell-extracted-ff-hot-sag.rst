@@ -28,6 +28,16 @@ changes no DC current.
 Fix
 ---
 
-Not fixed yet (signoff/pending). The two 2-finger rows cannot share an end inside the 6.4 um p-well hole,
-so the next attempt needs a wider hole for one four-finger row, as the schematic assumed, or more holding
-current in the circuit; either is rerun at ff_hot under mismatch.
+Each half's NMOS is now one device of W 1, L 2 in two fingers of 0.5 um, drawn as one row that shares its
+middle drain on the half's node, and the row diode is W 16, L 2 in two fingers, so the cell NMOS still
+runs at the row diode's current density (5 nA a half at balance). The NMOS n+ area in the other half's
+p-well is now 0.435 um2 (0.29 on VSS, 0.145 on the node) against 0.87 um2 before, and the extracted
+junctions equal the schematic's (build/layout/vilkey_tile_merged.spice). The replica of the bias loop keeps
+its W 8 diode and four W 2 halves at the same 5 nA a half: with W 4 and W 1 there, pbias_vbp_floor fell to
+0.096 V at sf, 0 C, 0.36 V against 0.1 V.
+
+``signoff sim signoff/vilkey.toml cell --corner ff_hot`` on the extracted cell (2026-12-23, 20 samples,
+gear): cell_margin at most 7.39% (sample 9), cell_hold at least 7.4 nA (sample 9), cell_settle at most
+8.32 us and cell_column at most 8.32 us. Sample 9's nodes are in their bands within 4.6 us of enable, each
+column rises once, and the row's I(VDD) holds without steps or ringing after the enable spike (waveforms
+of that run's deck plotted here, not committed).

@@ -81,7 +81,10 @@ The same run passed drc (the kit's KLayout deck and Magic's full rules), lvs and
 and the row bias mirror, met tile_settled with 100% of the cells settled in every one of 10 samples at each
 of the five corners (tile bench on signoff's extraction of the tile, with stand-ins for the undrawn bias
 blocks written in benches/tile.sp), and caught the planted layout fault tile_pitch (a 35.8 um cell pitch,
-which brings mirrored islands 6.1 um apart) by drc.
+which brings mirrored islands 6.1 um apart) by drc. After the cell's NMOS and output inverter were redrawn
+(2026-12-23), `signoff run signoff/vilkey_tile.toml --only drc,lvs` passed drc and lvs with the same areas,
+and the tile bench gave 100% settled in each of 10 samples at each of the five corners (`signoff sim
+signoff/vilkey_tile.toml tile --corner CORNER --samples 10`, extracted tile).
 
 The macro's benches in signoff/vilkey.toml simulate the extracted tile, cell and row bias mirror. For the
 tile they take signoff's extraction with the 740 shorted dummies dropped and parallel fingers merged,
@@ -128,28 +131,47 @@ gave an unstable fraction of 0 to 6.25%, mean 2.3%; the tt population now reads 
 (signoff/pending). Blank cells were not run at that corner. The other blocks' rows and the crossings are in
 doc/headroom.rst and doc/crossings.rst.
 
-Runs on the extracted tile and cell at tt, 2026-12-22 (`signoff sim signoff/vilkey.toml BENCH --corner tt`,
-extracted layout of the tile, the cell and the row bias mirror, schematic of the other blocks):
+Runs on the extracted tile and cell at tt (`signoff sim signoff/vilkey.toml BENCH --corner tt`, extracted
+layout of the tile, the cell and the row bias mirror, schematic of the other blocks). The read and cell rows
+are of 2026-12-23, after the cell's NMOS and output inverter were redrawn; steps and population are of
+2026-12-22, before that change:
 
 | Figure (bench, samples) | Limit | Extracted, tt | Schematic, tt (table above) |
 |---|---|---|---|
 | bits read of 64 (read, 2) | at least 61 | 64, 64 | 64, 64 |
-| DOUT valid after enable, us (read, 2) | at most 20 | 4.5, 6.5 | 6.7, 7.0 |
+| DOUT valid after enable, us (read, 2) | at most 20 | 4.6, 8.8 | 6.7, 7.0 |
 | bits equal at 200 ns and 50 ns maximum steps (steps, 2) | 64 | 64, 64 | 64, 64 |
 | settled cells, mean % (population, 2) | at least 95 | 100 | 100 |
 | ones, mean % (population, 2) | 40 to 60 | 56.3 | 49.6 |
 | row current, every row, nA (population, 2) | 72 to 88 | 79.0 to 79.2 | 79.2 to 81.3 |
 | VDD current while reading, every row, nA (population, 2) | at most 360 | at most 220 | at most 222 |
-| cell settling, us (cell, 20 rows of 8, extracted cell) | at most 13 | 8.4 | 9.2 |
-| holding current of a settled node, nA (cell, 20, extracted cell) | at least 2.5 at ff_hot | 11.5 | 12.8 |
+| cell settling, us (cell, 20 rows of 8, extracted cell) | at most 13 | 11.7 | 9.2 |
+| holding current of a settled node, nA (cell, 20, extracted cell) | at least 2.5 at ff_hot | 11.9 | 12.8 |
 
 The schematic column's population figures are of 20 samples and the extracted column's of 2, so the ones
-fraction is not compared here. CI runs every corner on the extracted tile. Its first run on the drawn
-blocks (commit 6638389, 2026-12-22) met settled, dout_valid and every other row of the macro's benches at
-every corner, and missed five of the cell bench's own rows on the extracted cell: at ff_hot a high node
-of two samples stayed just outside its 10% band, and at ss_cold the column lagged its node by up to
-2.23 us against 2 (signoff/pending, doc/failures/cell-extracted-ff-hot-sag.rst and
-doc/failures/cell-extracted-column-lag.rst).
+fraction is not compared here. At ss_cold the read bench on the extracted tile read 64 bits with DOUT valid
+after 9.7 and 13.8 us (2 samples, 2026-12-23).
+
+The first CI run on the drawn blocks (commit 6638389, 2026-12-22) met settled, dout_valid and every other
+row of the macro's benches at every corner, and missed five of the cell bench's own rows on the extracted
+cell: at ff_hot a high node of two samples stayed just outside its 10% band, and at ss_cold the column
+lagged its node by up to 2.23 us. Each half's NMOS is now one W 1 device of two fingers on a W 16 row
+diode, and the output inverter is W 10 (doc/failures/cell-extracted-ff-hot-sag.rst,
+doc/failures/cell-extracted-column-lag.rst). The cell bench on the extracted cell, 20 samples at each
+corner (`signoff sim signoff/vilkey.toml cell --corner CORNER`, 2026-12-23, gear):
+
+| Figure (cell bench, extracted cell) | Limit | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|
+| settling, us, slowest of 160 cells | at most 13 | 11.72 | 12.87 | 8.32 | 10.85 | 8.43 |
+| margin from the rail, %, worst | at most 10 | 2.27 | 2.63 | 7.39 | 3.04 | 1.77 |
+| column valid, us, slowest | at most 15 | 11.72 | 12.75 | 8.32 | 11.1 | 8.38 |
+| column lag behind its node, us, worst | at most 2 | 0 | 1.82 | 0 | 0.42 | 0 |
+| holding current at the band's edge, nA, lowest | at least 2.5 | 11.92 | 8.12 | 7.4 | 10.36 | 12.88 |
+| ones, % of 160 cells | 40 to 60 | 53.8 | 53.1 | 53.1 | 51.3 | 52.5 |
+| VDD current of the row, nA, highest | at most 160 at tt | 139.4 | | | | |
+
+cell_settle at ss_cold has 0.13 us to spare: on 80 seeds of its deck 2 of 640 cells took over 12 us
+(doc/failures/cell-settle-tail-ss-cold.rst, signoff/pending).
 
 ## Running it
 
