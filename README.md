@@ -173,6 +173,13 @@ corner (`signoff sim signoff/vilkey.toml cell --corner CORNER`, 2026-12-23, gear
 cell_settle at ss_cold has 0.13 us to spare: on 80 seeds of its deck 2 of 640 cells took over 12 us
 (doc/failures/cell-settle-tail-ss-cold.rst, signoff/pending).
 
+The CI run of commit fe6807d (2026-12-23, extracted tile, cell and row bias mirror) met every row of the
+cell bench with the figures of the table above (it judges the lag at ss_cold, the holding current at
+ff_hot and the VDD current at tt, and the other rows at every corner), read 64 bits in both samples at every corner with DOUT valid after
+4.6 and 8.8 us at tt, 9.7 and 13.8 at ss_cold, 5.4 and 5.6 at ff_hot, 9.2 and 4.2 at sf and 5.3 and 5.3 at
+fs, and gave 100% settled at every corner (population, 20 samples), ones 48.1 to 48.4% and flips 0.31% at
+ss_cold and 2.42% at ff_hot.
+
 ## Running it
 
 Two commands on a fresh machine, from the top of the repository:
@@ -240,5 +247,8 @@ The CI run of the previous landing (stop 10, commit 878552e, schematic tile) pas
 machine's 8 cores. The run of commit 6638389, the first with the drawn blocks, took 4,734 s (79 minutes)
 on a clean clone with an empty HOME: it drew the layouts, ran signoff/vilkey_tile.toml (SIGNOFF PASS, the
 spec check in 107 s) and then signoff/vilkey.toml, whose benches took 4,580 s with the extracted tile.
-It ended in SIGNOFF FAIL on the five cell rows that signoff/pending now lists. It would not fit on a
-2-core machine (signoff/pending).
+It ended in SIGNOFF FAIL on five cell rows. The run of commit fe6807d (2026-12-23, clean clone, empty HOME,
+only PATH and PDK_ROOT set) took 4,334 s on the clock and 33,106 s of CPU (user plus system, /usr/bin/time):
+signoff/vilkey_tile.toml ended in SIGNOFF PASS and signoff/vilkey.toml in SIGNOFF OPEN, its spec check
+taking 4,185 s, with only the rows of signoff/pending open. It would not fit on a 2-core machine
+(signoff/pending).
