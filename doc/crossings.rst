@@ -6,7 +6,9 @@ shortest bench was also run once at sf and fs at 0.36 and 0.44 V and at 0 and 70
 passives' low corner and at ff_hot with their high corner, and the shifter at fs, 0 C, 0.36 V with VDDH at
 1.98 V. The runs come from ``make crossings`` on this tree (``signoff sim benches/crossings.toml BENCH ...``,
 schematic, the cell bench with five mismatch samples of eight cells, the others without mismatch except the
-VBP floor), and ``build/crossings/rows.txt`` collects every row they printed. Rows that the configuration
+VBP floor), and ``build/crossings/rows.txt`` collects every row they printed. The shifter was replaced on
+2026-12-23 (doc/failures/shifter-detector-read-cpu.rst), and its rows below come from a rerun of the
+shifter's part of ``make crossings`` that day. Rows that the configuration
 holds at typical alone (cell_supply, pbias_vdd) are printed at every crossing too and are not repeated here.
 
 What holds
@@ -51,15 +53,15 @@ worst cases are:
      - 50 to 52.5%
      - 40 to 60%
    * - shifter rise and fall delay
-     - sf crossings, passives' corners
-     - 1.03 us at most
-     - at most 2 us
+     - fs, 0 C, 0.36 V, VDDH 1.98 V
+     - 1.81 us rising, 0.23 us falling
+     - 0 to 2 us
 
 What fails
 ----------
 
-Every failure is at fs with VDD at 0.36 V, where the LVT PMOS is fast and the LVT NMOS slow and cold or
-starved. They are listed in ``signoff/pending`` as ``crossing-fs-low-supply``.
+Every failure is at a skewed process corner, most of them at fs, where the LVT PMOS is fast and the LVT
+NMOS slow, cold or starved at 0.36 V. They are listed in ``signoff/pending`` as ``crossing-fs-low-supply``.
 
 .. list-table::
    :header-rows: 1
@@ -77,12 +79,8 @@ starved. They are listed in ``signoff/pending`` as ``crossing-fs-low-supply``.
      - sf, 0 C, 0.36 V
      - A column follows its cell 2.4 us late, against the 2 us that the row holds at ss_cold.
    * - shifter
-     - fs, 0 C, 0.36 V (VDDH 1.80 and 1.98 V)
-     - The 0.4 V input inverter trips near 0.85 VDD, so the falling delay is negative (-0.22 and -0.25 us)
-       (doc/failures/shifter-trip-skew.rst).
-   * - shifter
      - fs, 70 C, 0.36 V and 0.44 V
-     - At 0.36 V the column never falls and the output stage draws 2.2 uA from VDDH. At 0.44 V the input
-       draws 19.5 nA from VDD against 5 nA.
+     - The fast LVT PMOS leak. VDDH draws 10.9 to 11.4 nA while static against 10 nA, the input inverter
+       draws 11.4 to 11.8 nA from VDD against 5 nA, and at 0.36 V OUT falls 0.04 us before IN crosses VDD/2.
 
 None of these was read in the whole macro, so whether a DOUT is wrong there has not been run.

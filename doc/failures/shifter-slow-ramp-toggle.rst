@@ -27,3 +27,12 @@ or in series with MNRD), which narrows the band but takes 2.1 to 4.1 us on the r
 stronger TD keeper, which fires at 0.98 VDD at ss_cold before it clears ff_hot, a hysteresis pull-down on
 INB, and a block of TU while HD is high. A lock of TU that releases only after INB has gone low is the next
 candidate. It must not let a falling ramp stop with X low, which it would at fs.
+
+Fix
+---
+
+The detector shifter was replaced on 2026-12-23 by a cross-coupled latch written by an LVT input pair
+(doc/failures/shifter-detector-read-cpu.rst), in which a monotone input can write the state only one way.
+On scratch decks with IN driven by a 10 us and a 100 us ramp each way (schematic), it gave one output edge
+at the five corners and at fs, sf and ss with VDD at 0.36 V. No bench row holds the ramps yet
+(signoff/pending, shifter-slow-ramp).
