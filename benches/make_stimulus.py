@@ -8,8 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 from vilkey.readout import cell_node  # noqa: E402
-from vilkey.schedule import (COLUMNS, EDGE_NS, HIGH_US, POWERUP_WAIT_US, READ_STOP_US, ROWS, SLOT_US,  # noqa: E402
-                             enable_points, pwl)
+from vilkey.schedule import (COLUMNS, EDGE_NS, HIGH_US, POWERUP_WAIT_US, READ_STEP_NS, READ_STOP_US,  # noqa: E402
+                             REFERENCE_STEP_NS, ROWS, SLOT_US, enable_points, pwl)
 
 TEMPLATE = """\
 * vilkey bench stimulus: supplies, IREF, TRIM, ROW_EN and the output loads
@@ -40,6 +40,8 @@ xdut vdd vddh 0 vssr iref trim0 trim1 trim2 trim3
 
 * schedule for the control sections
 .csparam read_stop = {stop:g}e-6
+.csparam read_step = {step:g}e-9
+.csparam reference_step = {reference:g}e-9
 .csparam powerup_wait = {wait:g}e-6
 
 * saved nodes
@@ -73,7 +75,7 @@ def main():
         low=SLOT_US - HIGH_US, high=HIGH_US, edge=EDGE_NS,
         row_pins=" ".join(f"row_en{row}" for row in range(ROWS)),
         dout_pins=" ".join(f"dout{col}" for col in range(COLUMNS)),
-        stop=READ_STOP_US, wait=POWERUP_WAIT_US,
+        stop=READ_STOP_US, step=READ_STEP_NS, reference=REFERENCE_STEP_NS, wait=POWERUP_WAIT_US,
         row_saves=" ".join(f"v(row_en{row})" for row in range(ROWS)),
         dout_saves=" ".join(f"v(dout{col})" for col in range(COLUMNS)),
         cell_saves="\n".join(cells))

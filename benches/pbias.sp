@@ -78,6 +78,9 @@ vhold hold 0 dc 0 pwl(0 0 1 0)
 
 .control
 option klu
+* Gear, since the trapezoidal rule at this step took the feed's dump charge as 6.6 fC at tt, against
+* 8.3 to 8.7 fC at a 2 ns step under either rule
+option method = gear
 let vdd_on = vdd_level
 let vddh_on = vddh_level
 let half_on = vdd_level / 2

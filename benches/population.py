@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from vilkey.population import (NOMINAL_TEMP, NOMINAL_VDD, NOMINAL_VDDH, figures, nearest_code,  # noqa: E402
                                read_plan, search_currents)
 from vilkey.readout import read_rows  # noqa: E402
-from vilkey.schedule import READ_STOP_US, ROWS, enable_points, pwl  # noqa: E402
+from vilkey.schedule import READ_STEP_NS, READ_STOP_US, ROWS, enable_points, pwl  # noqa: E402
 from vilkey.waveforms import WaveformError, read_wrdata  # noqa: E402
 
 
@@ -113,7 +113,7 @@ def read_script(condition):
              f"option temp = {condition.temp}",
              "let code = $best_code"] + set_code("code", condition.vddh)
     lines += [f"alter @ven{row}[pwl] = [ {pwl(enable_points(row, condition.vddh))} ]" for row in range(ROWS)]
-    lines += [f"tran 200n {READ_STOP_US:g}u",
+    lines += [f"tran {READ_STEP_NS:g}n {READ_STOP_US:g}u",
               f"wrdata read_{condition.name}.txt all"]
     return lines
 
@@ -132,6 +132,7 @@ def deck(header, netlist, plan):
         "set wr_vecnames",
         "option numdgt = 7",
         "option klu",
+        "option method = gear",
     ]
     lines += search_script()
     for condition in plan:
@@ -143,7 +144,7 @@ def deck(header, netlist, plan):
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     plan = read_plan(float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")),
-                     float(environment("SIGNOFF_VDDH")))
+                     float(environment("SIGNOFF_VDDH")), environment("SIGNOFF_PROCESS"))
 
     deck_path = folder / "population.sp"
     deck_path.write_text(deck(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), plan))
@@ -181,7 +182,7 @@ def main():
                 raise WaveformError(f"read {condition.name} stopped at {waves.time[-1]:g} s")
             reads.append((condition, read_rows(waves)))
         result = figures(reads)
-    except WaveformError as error:
+    except (WaveformError, ValueError) as error:
         print(f"population: {error}", file=sys.stderr)
         return 1
 

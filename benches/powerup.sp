@@ -9,6 +9,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt = 7
 option klu
+option method = gear
 let high = @vvddh[dc]
 let wait = powerup_wait
 let wait_edge = wait + 10n
@@ -26,13 +27,13 @@ alter @ven4[pwl] = [ 0 0 1 0 ]
 alter @ven5[pwl] = [ 0 0 1 0 ]
 alter @ven6[pwl] = [ 0 0 1 0 ]
 alter @ven7[pwl] = [ 0 0 1 0 ]
-tran 200n $&stop
+tran $&read_step $&stop
 wrdata powerup.txt all
 
 * the same row with the bias settled before the read
 alter @iref[pwl] = [ 0 20n 1 20n ]
 alter @ven0[pwl] = [ 0 0 2u 0 2.01u $&high 22u $&high 22.01u 0 ]
-tran 200n 23u
+tran $&read_step 23u
 wrdata settled.txt all
 .endc
 .end

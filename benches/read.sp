@@ -8,7 +8,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt = 7
 option klu
-tran 200n $&read_stop
+* Gear, since the trapezoidal rule rings on the rail currents
+option method = gear
+tran $&read_step $&read_stop
 wrdata read.txt all
+rusage all
 .endc
 .end

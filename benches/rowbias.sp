@@ -47,6 +47,8 @@ cenb enb 0 29f
 .save v(row_en) v(en) v(enb) v(vgn) v(feed) i(vvddh) i(vvssr) i(vfeed)
 
 .control
+* Gear, as in the macro's benches
+option method = gear
 tran 10n 26u
 let half = 0.5 * vecmax(v(row_en))
 

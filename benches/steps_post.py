@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the step bench: the same macro read with maximum steps of 200 ns and 20 ns."""
+"""Figures of the step bench: the same macro read with the population's options and step, and with the trapezoidal rule at 50 ns."""
 
 import os
 import sys

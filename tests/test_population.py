@@ -17,10 +17,16 @@ def test_nearest_code_needs_a_measurement():
 
 
 def test_read_plans():
-    assert [c.name for c in read_plan(0.40, 27, 1.8)] == ["corner"]
-    assert [c.name for c in read_plan(0.36, 0, 1.62)] == ["corner", "nominal"]
-    plan = read_plan(0.44, 70, 1.98)
+    assert [c.name for c in read_plan(0.40, 27, 1.8, "sf")] == ["corner"]
+    assert [c.name for c in read_plan(0.36, 0, 1.62, "ss")] == ["corner", "nominal"]
+    plan = read_plan(0.44, 70, 1.98, "ff")
     assert (plan[0].vdd, plan[0].temp, plan[1].vdd, plan[1].temp) == (0.44, 70, 0.40, 27)
+
+
+def test_typical_plan_reads_both_supplies():
+    plan = read_plan(0.40, 27, 1.8, "tt")
+    assert [(c.name, c.vdd, c.temp, c.vddh) for c in plan] == [
+        ("corner", 0.40, 27, 1.8), ("low", 0.36, 27, 1.8), ("high", 0.44, 27, 1.8)]
 
 
 def flip(bits, count):
@@ -35,7 +41,7 @@ def test_figures_known_answer():
     bits = [[1, 0, 0, 0, 0, 0, 0, 0] for _ in range(8)]
     corner = read_rows(readsynth.build(bits, row_current=78e-9, rail_current=300e-9))
     nominal = read_rows(readsynth.build(flip(bits, 3)))
-    plan = read_plan(0.36, 0, 1.62)
+    plan = read_plan(0.36, 0, 1.62, "ss")
     result = figures([(plan[0], corner), (plan[1], nominal)])
     assert result["ones_pct"] == pytest.approx(12.5)
     assert result["settled_pct"] == pytest.approx(100)
@@ -45,10 +51,54 @@ def test_figures_known_answer():
 
 
 def test_single_read_has_no_flips():
-    plan = read_plan(0.40, 27, 1.8)
+    plan = read_plan(0.40, 27, 1.8, "fs")
     result = figures([(plan[0], read_rows(readsynth.build(readsynth.pattern())))])
     assert "flips_pct" not in result
     assert "unstable_pct" not in result
+
+
+def unsettle(cells):
+    """Overrides that leave node b of the given (row, column) cells at mid-rail."""
+    from vilkey.readout import cell_node
+    return {cell_node(row, column, "b"): (lambda time, values: values * 0 + 0.2) for row, column in cells}
+
+
+def supply_reads(bits, low_bits, high_bits, unsettled=()):
+    plan = read_plan(0.40, 27, 1.8, "tt")
+    corner = read_rows(readsynth.build(bits))
+    low = read_rows(readsynth.build(low_bits))
+    high = read_rows(readsynth.build(high_bits, overrides=unsettle(unsettled)))
+    return plan, corner, low, high
+
+
+def test_unstable_known_answer():
+    bits = readsynth.pattern()
+    plan, corner, low, high = supply_reads(bits, flip(bits, 2), bits, unsettled=[(5, 5)])
+    result = figures([(plan[0], corner), (plan[1], low), (plan[2], high)])
+    # two cells differ at 0.36 V and one more is unsettled at 0.44 V
+    assert result["unstable_pct"] == pytest.approx(300 / 64)
+    assert "flips_pct" not in result
+
+
+def test_unstable_counts_a_cell_once():
+    bits = readsynth.pattern()
+    plan, corner, low, high = supply_reads(bits, flip(bits, 1), flip(bits, 1), unsettled=[(0, 0)])
+    assert figures([(plan[0], corner), (plan[1], low), (plan[2], high)])["unstable_pct"] == pytest.approx(100 / 64)
+
+
+def test_unstable_reads_in_either_order():
+    bits = readsynth.pattern()
+    plan, corner, low, high = supply_reads(bits, flip(bits, 3), bits, unsettled=[(2, 6)])
+    forward = figures([(plan[0], corner), (plan[1], low), (plan[2], high)])
+    backward = figures([(plan[0], corner), (plan[2], high), (plan[1], low)])
+    assert forward["unstable_pct"] == backward["unstable_pct"] == pytest.approx(400 / 64)
+
+
+def test_unstable_needs_both_supplies():
+    bits = readsynth.pattern()
+    plan, corner, low, _ = supply_reads(bits, bits, bits)
+    with pytest.raises(ValueError):
+        figures([(plan[0], corner), (plan[1], low)])
 
 
 def search_log(currents, chosen, skip=None):

@@ -9,6 +9,8 @@ NOMINAL_VDD = 0.40
 NOMINAL_TEMP = 27.0
 NOMINAL_VDDH = 1.80
 TARGET_ROW_CURRENT = 80e-9
+LOW_VDD = 0.36
+HIGH_VDD = 0.44
 
 
 @dataclass(frozen=True)
@@ -19,16 +21,19 @@ class Condition:
     vddh: float
 
 
-def read_plan(corner_vdd, corner_temp, corner_vddh):
+def read_plan(corner_vdd, corner_temp, corner_vddh, process):
     """The reads of one run; the first one listed is the corner's own read.
 
-    A corner away from 0.40 V, 27 C is also read there, for its flips. The reads at 0.36 and 0.44 V at
-    typical, which the unstable fraction needs, are left out: each read costs about three minutes of CPU."""
+    A corner away from 0.40 V, 27 C is also read there, for its flips. The typical process is also read at
+    0.36 and 0.44 V, 27 C, for the unstable fraction."""
     corner = Condition("corner", corner_vdd, corner_temp, corner_vddh)
     nominal = (abs(corner_vdd - NOMINAL_VDD) < 1e-6 and abs(corner_temp - NOMINAL_TEMP) < 1e-6)
-    if nominal:
-        return [corner]
-    return [corner, Condition("nominal", NOMINAL_VDD, NOMINAL_TEMP, NOMINAL_VDDH)]
+    if not nominal:
+        return [corner, Condition("nominal", NOMINAL_VDD, NOMINAL_TEMP, NOMINAL_VDDH)]
+    if process == "tt":
+        return [corner, Condition("low", LOW_VDD, NOMINAL_TEMP, NOMINAL_VDDH),
+                Condition("high", HIGH_VDD, NOMINAL_TEMP, NOMINAL_VDDH)]
+    return [corner]
 
 
 SEARCH_LINE = re.compile(r"^search code (\S+) row (\S+) current (\S+)$")
@@ -92,4 +97,18 @@ def figures(reads):
     if reference:
         differ = sum(1 for a, b in zip(bits, reference[0].bits()) if a != b)
         result["flips_pct"] = percent(differ, cells)
+    supply_reads = {condition.name: read for condition, read in reads if condition.name in ("low", "high")}
+    if supply_reads:
+        if len(supply_reads) != 2:
+            raise ValueError(f"the unstable fraction needs the reads at 0.36 and 0.44 V, not only {sorted(supply_reads)}")
+        result["unstable_pct"] = percent(unstable_cells([corner_read, supply_reads["low"], supply_reads["high"]]), cells)
     return result
+
+
+def unstable_cells(reads):
+    """Cells unsettled in any of the reads, or whose bit differs between them."""
+    count = 0
+    for states, bits in zip(zip(*(read.settled() for read in reads)), zip(*(read.bits() for read in reads))):
+        if not all(states) or len(set(bits)) > 1:
+            count += 1
+    return count

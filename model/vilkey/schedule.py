@@ -8,6 +8,11 @@ HIGH_US = 20.0
 EDGE_NS = 10.0
 READ_STOP_US = SLOT_US * ROWS + 1.0
 
+# Maximum time step of the macro's reads, which run Gear. Near the edges the solver's own step control sets
+# the points, and the step bench compares the word with a trapezoidal run at 50 ns.
+READ_STEP_NS = 500.0
+REFERENCE_STEP_NS = 50.0
+
 # Wait from stable supplies, IREF and TRIM to the first ROW_EN. It covers the PMOS bias loop's start-up,
 # the worse of VBP starting at 0 V and at VDDH (bias_startup, at most 150 us).
 POWERUP_WAIT_US = 200.0
