@@ -1,42 +1,30 @@
-Tile bench: the 4 x 4 tile on its own row bias mirrors, each row read from discharged nodes
+Tile bench: the 4 x 4 tile on the reference, the PMOS bias and its row bias mirrors, each row read from discharged nodes
 
 * supplies
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 vvssr vssr 0 0
 
-* Feed stand-ins, one a row bias mirror: an 80 nA sink mirrored from 1.8 V, as the PMOS bias
-* loop makes it at trim code 8. Only the tile and its row bias mirror are drawn, so the undrawn
-* bias blocks are stood in for here.
-vfeedsup feedsup 0 {vddh}
-ifeed fpd 0 80n
-xfd fpd fpd feedsup feedsup sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfo0 feed0 fpd feedsup feedsup sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfo1 feed1 fpd feedsup feedsup sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfo2 feed2 fpd feedsup feedsup sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfo3 feed3 fpd feedsup feedsup sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfor feedr fpd feedsup feedsup sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 20 nA bench current
+iref 0 iref dc 20n pwl(0 20n 1 20n)
+rref iref 0 1g
+cref iref 0 1p
 
-* VBP stand-in: the PMOS bias loop's replica (four cell halves on their own headers, NMOS as the cell's on the
-* line of an always-enabled row bias mirror) with its midpoint held at VDD/2. An ideal amplifier
-* drives VBP through 1 GOhm into 1 nF, so the operating point solves the loop and VBP then holds
-* through the 89 us transient, as the real loop holds it within a few mV.
-vrefen refen 0 {vddh}
-xrowr refen feedr vgnr enr enbr vddh vssr 0 vilkey_rowbias
-xrh0 vhr 0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xrh1 vhr 0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xrp0 mid vbp vhr mid sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xrp1 mid vbp vhr mid sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xrp2 mid vbp vhr mid sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xrp3 mid vbp vhr mid sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xrn0 mid vgnr 0 mid sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xrn1 mid vgnr 0 mid sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xrn2 mid vgnr 0 mid sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-xrn3 mid vgnr 0 mid sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
-ehalf half 0 vdd 0 0.5
-eamp ampout 0 mid half 1000
-ramp ampout vbp 1g
-cvbp vbp 0 1n
+* trim code 8
+vtrim0 trim0_drive 0 dc 0
+rtrim0 trim0_drive trim0 1k
+vtrim1 trim1_drive 0 dc 0
+rtrim1 trim1_drive trim1 1k
+vtrim2 trim2_drive 0 dc 0
+rtrim2 trim2_drive trim2 1k
+vtrim3 trim3_drive 0 dc {vddh} pwl(0 {vddh} 1 {vddh})
+rtrim3 trim3_drive trim3 1k
+
+* bias, wired as in the macro
+xref iref trim0 trim1 trim2 trim3 vbn 0 vilkey_reference
+xpbias vbn feed vbp vdd vddh 0 vilkey_pbias
+cfeed feed 0 31.7f
+cvbp vbp 0 57.6f
 
 * each row 2 us low and then 20 us high, 1.8 V edges through 1 kOhm
 ven0 row_source0 0 pwl(0 0 2u 0 2.01u {vddh} 22u {vddh} 22.01u 0)
@@ -49,10 +37,10 @@ ven3 row_source3 0 pwl(0 0 68u 0 68.01u {vddh} 88u {vddh} 88.01u 0)
 ren3 row_source3 row_en3 1k
 
 * the row bias mirrors
-xrow0 row_en0 feed0 vgn0 en0 enb0 vddh vssr 0 vilkey_rowbias
-xrow1 row_en1 feed1 vgn1 en1 enb1 vddh vssr 0 vilkey_rowbias
-xrow2 row_en2 feed2 vgn2 en2 enb2 vddh vssr 0 vilkey_rowbias
-xrow3 row_en3 feed3 vgn3 en3 enb3 vddh vssr 0 vilkey_rowbias
+xrow0 row_en0 feed vgn0 en0 enb0 vddh vssr 0 vilkey_rowbias
+xrow1 row_en1 feed vgn1 en1 enb1 vddh vssr 0 vilkey_rowbias
+xrow2 row_en2 feed vgn2 en2 enb2 vddh vssr 0 vilkey_rowbias
+xrow3 row_en3 feed vgn3 en3 enb3 vddh vssr 0 vilkey_rowbias
 
 * the tile
 xtile vbp vgn0 vgn1 vgn2 vgn3 en0 en1 en2 en3 enb0 enb1 enb2 enb3
@@ -65,6 +53,9 @@ ccol2 col2 0 10f
 ccol3 col3 0 10f
 
 .csparam vdd_level={vdd}
+
+* The trapezoidal rule rings on the feed current of the enabled row.
+.options method=gear
 
 .control
 save v(xtile.xc0_0.a) v(xtile.xc0_0.b) v(xtile.xc0_1.a) v(xtile.xc0_1.b) v(xtile.xc0_2.a) v(xtile.xc0_2.b) v(xtile.xc0_3.a) v(xtile.xc0_3.b)
