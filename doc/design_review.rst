@@ -349,12 +349,14 @@ bench at five corners (20 samples each) on 2026-12-23. CI runs both configuratio
        (doc/failures/tile-edge-tap-contacts.rst).
      - drc
    * - The tile bench stands in for the undrawn bias blocks
-     - only the tile and the row bias mirror are drawn, so the bench feeds each row 80 nA from a kit PMOS
-       mirror and holds VBP with an ideal amplifier around a replica of four halves
-     - none on the IP: the macro's benches use the real reference and bias loop
-     - The stand-ins are written in benches/tile.sp. The macro's rows settled and dout_valid run the real
-       blocks with the extracted tile.
-     - tile_settled; settled and dout_valid in CI
+     - only the tile and the row bias mirror are drawn, so the bench fed each row 80 nA from a kit PMOS
+       mirror and held VBP with an ideal amplifier around a replica of four halves
+     - the specification allows no ideal amplifier or source between the IP's blocks
+     - Replaced: the tile bench now runs the schematic reference and PMOS bias blocks on 20 nA through the
+       bench's source impedance at trim code 8, their one FEED switched into each row by its row bias
+       mirror. tile_settled is 100% at every corner on 10 samples (2026-12-23); signoff holds the item open
+       while those blocks are undrawn.
+     - tile_settled; pending: vilkey_tile:spec:tile_settled
    * - Wire capacitance on the column driver's path (found here)
      - the extracted cell carries about 8 fF on ya and 6.5 fF on COL that the schematic did not
      - blocks cell_column_lag at ss_cold
@@ -372,3 +374,49 @@ bench at five corners (20 samples each) on 2026-12-23. CI runs both configuratio
      - The tile script deletes the old tile and dummy first (doc/failures/tile-stale-mag-rebuild.rst).
      - drc
 
+
+Read time and the output path
+-----------------------------
+
+A review of commit 60a023c measured the read's CPU and its waveforms. The runs named below are of
+2026-12-23 on the extracted tile unless a case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 9 22 17
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A read costs too much CPU for the unstable row and for a 2-core machine
+     - about 230 s of CPU a read at tt; the population's 140 reads took most of CI, and the 40 reads of the
+       unstable row were left out
+     - blocks model_agreement_pp and CI on 2 cores
+     - A profile put about three quarters of a read's CPU in the eight detector shifters
+       (doc/failures/shifter-detector-read-cpu.rst). The shifter now has the specified cross-coupled form,
+       and the reads run Gear at a 500 ns maximum step: 35.8 s of CPU a read at tt on one thread. The
+       README's simulation-time section gives the profile.
+     - read bench CPU in the README; CI time
+   * - The trapezoidal rule rings on the read's currents
+     - I(VDD) swung between -155 and +488 nA on every 200 ns step while a row held
+     - minor: misleads plots
+     - The read, power-up, population, tile, bias loop and row bias benches run Gear, and the cell and
+       shifter benches already did. The step bench's reference run keeps the trapezoidal rule, for bits
+       only.
+     - the benches' options
+   * - The speed options could pick near-balanced bits
+     - bypass and a damped integration could move the about 2% of cells near balance, which the unstable
+       row counts
+     - blocks the claim that mismatch picks each bit
+     - read_step compares the population's options and step (Gear, 500 ns) with the trapezoidal rule at
+       50 ns. Device bypass, which the review measured as a 1.3 to 1.5 times gain, left the bias loop's
+       operating point unsolved at ss_cold and is not used (doc/failures/bypass-bias-operating-point.rst).
+     - read_step; read_corners at ss_cold
+   * - The unstable row was not measured
+     - the population read only the corner's own supply at tt
+     - blocks model_agreement_pp
+     - The tt population reads each macro at 0.36, 0.40 and 0.44 V, 27 C, and prints
+       population.unstable_pct.
+     - unstable (printed)

@@ -38,8 +38,11 @@ current of the enabled row's own diode, so the cells' mismatch and the forward-b
 cells (whose bodies sit a whole supply from their sources) return through VSS and stay out of it.
 
 Each cell drives its column through an output inverter on A and a tristate stage, with an identical dummy
-inverter and load on B. The level shifter keeps its state on one latch node, held by current-limited keepers
-and written by two LVT input detectors, one for each edge.
+inverter and load on B. Each column ends in a level shifter whose LVT NMOS input pair, driven by the column
+and its 0.4 V inverse, writes a cross-coupled latch. The NMOS that turns on draws its current through a PMOS
+diode on its side, and a mirror copies twice that current into the other latch node, so the pull-up follows
+the input pair over the corners without a bias branch. Once the latch has flipped, a cross-coupled switch
+cuts the diode branch, so only leakage flows while static.
 
 | Pin | Level | Function |
 |---|---|---|
@@ -84,7 +87,12 @@ blocks written in benches/tile.sp), and caught the planted layout fault tile_pit
 which brings mirrored islands 6.1 um apart) by drc. After the cell's NMOS and output inverter were redrawn
 (2026-12-23), `signoff run signoff/vilkey_tile.toml --only drc,lvs` passed drc and lvs with the same areas,
 and the tile bench gave 100% settled in each of 10 samples at each of the five corners (`signoff sim
-signoff/vilkey_tile.toml tile --corner CORNER --samples 10`, extracted tile).
+signoff/vilkey_tile.toml tile --corner CORNER --samples 10`, extracted tile). The tile bench now drives the tile from the schematic
+reference and PMOS bias blocks, their one FEED switched into each row by its row bias mirror as in the
+macro, in place of the earlier ideal amplifier and current sink. It gave 100% settled in each of 10 samples
+at each corner (`signoff sim`, extracted tile, 2026-12-23); the least margin is at ff_hot, where a high node
+sat 10.5 mV inside its band. `signoff run signoff/vilkey_tile.toml` then ends in SIGNOFF OPEN, because
+signoff holds tile_settled open while a block in its bench is undrawn (signoff/pending).
 
 The macro's benches in signoff/vilkey.toml simulate the extracted tile, cell and row bias mirror. For the
 tile they take signoff's extraction with the 740 shorted dummies dropped and parallel fingers merged,
@@ -122,35 +130,36 @@ tile follow the table. Two sources are used, and each row names its own:
 | cell settling, us (sim, cell, 20 rows of 8) | at most 13 (own row) | 9.2 | 11.9 | 7.6 | | |
 | cell ones, % (sim, cell, 160 cells) | 40 to 60 (own row) | 51.9 | 51.9 | 52.5 | | |
 | holding current of a settled node, nA (sim, cell, 20) | at least 2.5 at ff_hot (own row) | 12.8 | 9.3 | 4.5 | | |
-| shifter delay rise / fall, us (sim, shifter) | at most 2 (own rows) | 0.09 / 0.12 | 1.09 / 0.60 | 0.03 / 0.05 | 0.18 / 0.12 | 0.17 / 0.07 |
+| shifter delay rise / fall, us (sim, shifter, cross-coupled shifter of 2026-12-23) | 0 to 2 (own rows) | 0.09 / 0.08 | 1.16 / 1.12 | 0.02 / 0.01 | 0.18 / 0.10 | 0.27 / 0.09 |
 
 The trim codes chosen in the CI run spread from 5 to 10 at tt and from 6 to 9 at ss_cold. The VDD current
 is bound at typical only; at ff_hot and fs it is set by the forward-biased junctions of settled cells and the
-leakage of the fast LVT PMOS. Eight tt macros of an earlier stopped run, which also read 0.36 and 0.44 V,
-gave an unstable fraction of 0 to 6.25%, mean 2.3%; the tt population now reads 0.40 V alone
-(signoff/pending). Blank cells were not run at that corner. The other blocks' rows and the crossings are in
+leakage of the fast LVT PMOS. The tt population reads each macro at 0.36, 0.40 and 0.44 V, 27 C, for the
+unstable row: two macros gave 1.56 and 3.13%, mean 2.34% (`signoff sim signoff/vilkey.toml population
+--corner tt --samples 2`, extracted tile, 2026-12-23), and CI prints the mean over 20. Blank cells were not run at that corner. The other blocks' rows and the crossings are in
 doc/headroom.rst and doc/crossings.rst.
 
 Runs on the extracted tile and cell at tt (`signoff sim signoff/vilkey.toml BENCH --corner tt`, extracted
-layout of the tile, the cell and the row bias mirror, schematic of the other blocks). The read and cell rows
-are of 2026-12-23, after the cell's NMOS and output inverter were redrawn; steps and population are of
-2026-12-22, before that change:
+layout of the tile, the cell and the row bias mirror, schematic of the other blocks). The read, steps and
+population rows are of 2026-12-23 with the cross-coupled shifter and Gear at a 500 ns maximum step, and the
+cell rows of 2026-12-23 after the cell's NMOS and output inverter were redrawn:
 
 | Figure (bench, samples) | Limit | Extracted, tt | Schematic, tt (table above) |
 |---|---|---|---|
 | bits read of 64 (read, 2) | at least 61 | 64, 64 | 64, 64 |
-| DOUT valid after enable, us (read, 2) | at most 20 | 4.6, 8.8 | 6.7, 7.0 |
-| bits equal at 200 ns and 50 ns maximum steps (steps, 2) | 64 | 64, 64 | 64, 64 |
+| DOUT valid after enable, us (read, 2) | at most 20 | 4.7, 7.6 | 6.7, 7.0 |
+| bits equal with the population's options and with the trapezoidal rule at 50 ns (steps, 2) | 64 | 64, 64 | 64, 64 (200 ns against 20 ns) |
 | settled cells, mean % (population, 2) | at least 95 | 100 | 100 |
-| ones, mean % (population, 2) | 40 to 60 | 56.3 | 49.6 |
+| ones, mean % (population, 2) | 40 to 60 | 50.0 | 49.6 |
 | row current, every row, nA (population, 2) | 72 to 88 | 79.0 to 79.2 | 79.2 to 81.3 |
-| VDD current while reading, every row, nA (population, 2) | at most 360 | at most 220 | at most 222 |
+| VDD current while reading, every row, nA (population, 2) | at most 360 | at most 219.4 | at most 222 |
 | cell settling, us (cell, 20 rows of 8, extracted cell) | at most 13 | 11.7 | 9.2 |
 | holding current of a settled node, nA (cell, 20, extracted cell) | at least 2.5 at ff_hot | 11.9 | 12.8 |
 
 The schematic column's population figures are of 20 samples and the extracted column's of 2, so the ones
 fraction is not compared here. At ss_cold the read bench on the extracted tile read 64 bits with DOUT valid
-after 9.7 and 13.8 us (2 samples, 2026-12-23).
+after 10.7 and 9.9 us, and the step bench gave 64 equal bits in both samples (2026-12-23, cross-coupled
+shifter).
 
 The first CI run on the drawn blocks (commit 6638389, 2026-12-22) met settled, dout_valid and every other
 row of the macro's benches at every corner, and missed five of the cell bench's own rows on the extracted
@@ -216,27 +225,78 @@ part of the specification not built yet. Python 3 with numpy, scipy and pytest i
 
 ## Simulation time
 
-On the extracted tile (reduced as above) a read took 454 s of CPU for the read bench's two samples at tt,
-about 227 s a read (`signoff sim`, 2026-12-22); on signoff's unreduced extraction one read ran into the
-bench's 10-minute limit (doc/failures/tile-extracted-read-cpu.rst). The figures below are of the schematic.
+A read of the macro (8 rows in 177 us, 7,937 equations on the extracted tile) costs 35.8 s of CPU on one
+thread at tt, of which ngspice reported 5.5 s for loading and expanding the kit and the netlist (the read
+bench's tt sample 1 deck run with ngspice here, extracted tile, 2026-12-23). The reads run Gear at a 500 ns
+maximum step, without device bypass (doc/failures/bypass-bias-operating-point.rst).
 
-One read of the whole macro (8 rows in 177 us, about 1,500 kit devices) takes about 190 s of CPU on one
-thread at tt: 140 s of transient over 3,024 time points at about 11 Newton iterations each, and the rest in
-loading the kit and the operating point (the read bench's deck at tt, sample 1, run alone with ngspice here,
-schematic). The first cut took 375 s of CPU for the read bench's two samples at tt, about 188 s a read,
-measured the same way on commit 07e99ed here. The step guard is gone, because the revised cell decides
-during the rise of its row line and the same word comes out at maximum steps of 200 ns and 20 ns (step bench,
-two seeds at tt; CI's row read_step compares 200 ns with 50 ns to save CPU),
-but the larger halves and the body-coupled nodes take as many Newton iterations as the guard's extra points
-did. The plan's budget of 30 s a read is not met (signoff/pending). A maximum step of 500 ns or Gear
-integration made the read slower, not faster: 397 s against 367 s of CPU for the two samples at 500 ns
-and 200 ns, and 4,421 time points with Gear against 3,024.
+The profile below led there. Each column is one ngspice run of the read bench's deck at tt, sample 1, on one
+thread, with the transient stopped every 0.5 us and `rusage` printed at each stop (extracted tile,
+2026-12-23), summed over the eight rows.
+
+| Part of each row's slot | Detector shifter, trapezoidal, 200 ns (as committed before) | Detector shifter, Gear with bypass, 200 ns | Cross-coupled shifter, Gear with bypass, 200 ns |
+|---|---|---|---|
+| 0 to 1 us after the enable | 9.2 s, 294 (40), 1,392 | 12.8 s, 427 (82), 2,640 | 7.9 s, 407 (79), 1,921 |
+| 1 to 3 us | 46.9 s, 567 (131), 7,477 | 40.8 s, 778 (158), 10,353 | 5.3 s, 256 (32), 1,512 |
+| 3 to 8 us | 46.5 s, 776 (106), 7,794 | 36.9 s, 919 (130), 9,278 | 8.0 s, 506 (33), 2,010 |
+| 8 to 20 us | 14.1 s, 960 (0), 1,928 | 13.7 s, 960 (0), 1,944 | 10.6 s, 960 (0), 1,949 |
+| 0 to 0.5 us after the disable | 17.2 s, 324 (72), 2,373 | 17.7 s, 683 (210), 3,944 | 6.3 s, 319 (58), 1,283 |
+| rest of the gap, and the 2 us before row 0 | 15.8 s, 316 (50), 2,616 | 12.5 s, 389 (79), 3,083 | 1.9 s, 140 (2), 387 |
+| whole transient | 149.7 s, 3,237 (399), 23,580 | 134.3 s, 4,156 (659), 31,242 | 39.9 s, 2,588 (204), 9,062 |
+| per row, lowest and highest | 3.6 s (row 7), 40.7 s (row 0) | 5.1 s (row 7), 29.5 s (row 1) | 2.8 s (row 2), 7.7 s (row 6) |
+
+Each cell gives the transient's seconds as ngspice's `rusage` timed them (each run had a core of its own, so
+they are close to its CPU), time points with the rejected ones in parentheses, and Newton iterations.
+
+The CPU went where the columns move, and the shifters' nodes limited the step there: with each detector
+shifter replaced by a 2 fF load the same transient took 2,364 points and 6,704 iterations against 4,156 and
+31,242. Other runs of the same deck, on one thread:
+
+| Run (2026-12-23) | CPU, s |
+|---|---|
+| detector shifters replaced by 2 fF loads, Gear with bypass, 200 ns (profiling copy) | 36.6 (6,704 iterations) |
+| row 0 alone, 0 to 24 us, detector shifter, Gear with bypass | 21.2 of transient, half of it 1 to 3 us after the enable |
+| the eight detector shifters alone, driven by the tt sample 1 word's columns as 0.4 V ramps, Gear, 500 ns | 11.2 (11,037 iterations) |
+| the eight cross-coupled shifters alone, the same drive | 1.0 (2,599 iterations) |
+| the reference, the PMOS bias and eight row bias mirrors alone, without the array, Gear, 500 ns | 1.2 |
+| cross-coupled shifter, trapezoidal, 200 ns, stopped every 0.5 us | 56.4 |
+| cross-coupled shifter, Gear with bypass at 200 ns, 500 ns and 1 us | 41.0, 33.3, 33.3 |
+| cross-coupled shifter, Gear at 500 ns, as committed | 35.8 |
+| cross-coupled shifter, Gear at 50 ns | 86.1 |
+
+Each Newton iteration loads the whole macro, about 4.5 ms, so the detector shifters' own 11 s became
+about 100 s of the read's: their starved nodes made every one of the other 1,300 devices iterate with
+them (doc/failures/shifter-detector-read-cpu.rst). Without them a read's transient is almost all the
+array's. Device bypass saved 7% once the shifter was replaced, and it left the bias loop unsolved at
+ss_cold, so it is not used.
+
+The read bench's decks before and after this change, each run alone with ngspice on this machine, eight at
+a time (CPU from /usr/bin/time, user plus system, extracted tile, 2026-12-23). Before is commit 3203776
+(detector shifter, trapezoidal rule, 200 ns), after is this tree:
+
+| Corner, sample | Word | Settled cells | DOUT valid, us | Row current, nA | VDD current while reading, nA | CPU, s |
+|---|---|---|---|---|---|---|
+| tt 1, before | 0x000f026c5c21cfbd | 64 | 4.60 | 79.20 to 79.40 | 180.2 to 215.5 | 155.9 |
+| tt 1, after | 0x000f026c5c21cfbd | 64 | 4.68 | 79.21 | 180.3 to 217.5 | 39.6 |
+| tt 2, before | 0xfd52bc2accd3fb94 | 64 | 8.82 | 77.08 to 77.10 | 190.9 to 215.3 | 151.5 |
+| tt 2, after | 0xfd52bc2accd3fb94 | 64 | 7.60 | 77.08 | 191.7 to 216.6 | 44.5 |
+| ss_cold 1, before | 0x000f026c5c21cfbd | 64 | 9.67 | 78.42 to 78.43 | 133.8 to 144.9 | 148.8 |
+| ss_cold 1, after | 0x000f026c5c21cfbd | 64 | 10.67 | 78.42 | 133.5 to 145.3 | 40.3 |
+| ss_cold 2, before | 0xfd52bc2accd3fb94 | 64 | 13.85 | 76.08 to 76.14 | 134.5 to 138.7 | 141.0 |
+| ss_cold 2, after | 0xfd50bc2accd3fb94 | 64 | 9.86 | 76.11 to 76.13 | 134.3 to 138.5 | 50.1 |
+
+The row and VDD currents are each row's means. Bit 17 (row 2, column 1) of ss_cold sample 2 differs. The
+same deck with the cross-coupled shifter reads it as 1 under the trapezoidal rule at 200 ns and as 0 under
+the trapezoidal rule at 50 ns and under Gear at 50 and 500 ns, and the detector shifter under Gear at 500 ns
+reads it as 0 too (one ngspice run each, 2026-12-23), so the earlier 200 ns trapezoidal step, not the
+shifter, picked that near-balanced bit. The step bench therefore compares the population's options with
+the trapezoidal rule at 50 ns at tt and at ss_cold (read_step).
 
 The population bench changes its sources with `alter`, never with `alterparam` and `reset`, because every
 `reset` expands the whole netlist again. Its trim search walks from code 8 towards 80 nA, reading
-row 0's current from the operating point of each code. Each sample reads its corner, and at ss_cold
-and ff_hot also the 0.40 V, 27 C point of the same process for the flips. The reads at 0.36 and 0.44 V at
-typical, which the unstable stretch row needs, are left out to fit CI (signoff/pending).
+row 0's current from the operating point of each code. Each sample reads its corner, at ss_cold and ff_hot
+also the 0.40 V, 27 C point of the same process for the flips, and at tt also 0.36 and 0.44 V, 27 C for the
+unstable row, all in one ngspice process.
 
 Scratch decks that load the kit themselves need ngspice's `ngbehavior=hsa`, as signoff's start-up file sets
 it: with it a W 10, nf 2 LVT PMOS carries about 17% more current, and without it VBP comes out 7 to 12 mV low.
