@@ -136,7 +136,8 @@ The trim codes chosen in the CI run spread from 5 to 10 at tt and from 6 to 9 at
 is bound at typical only; at ff_hot and fs it is set by the forward-biased junctions of settled cells and the
 leakage of the fast LVT PMOS. The tt population reads each macro at 0.36, 0.40 and 0.44 V, 27 C, for the
 unstable row: two macros gave 1.56 and 3.13%, mean 2.34% (`signoff sim signoff/vilkey.toml population
---corner tt --samples 2`, extracted tile, 2026-12-23), and CI prints the mean over 20. Blank cells were not run at that corner. The other blocks' rows and the crossings are in
+--corner tt --samples 2`, extracted tile, 2026-12-23), and the CI run of commit e0e2efd gave a mean of 1.72%
+over 20. Blank cells were not run at that corner. The other blocks' rows and the crossings are in
 doc/headroom.rst and doc/crossings.rst.
 
 Runs on the extracted tile and cell at tt (`signoff sim signoff/vilkey.toml BENCH --corner tt`, extracted
@@ -310,5 +311,15 @@ spec check in 107 s) and then signoff/vilkey.toml, whose benches took 4,580 s wi
 It ended in SIGNOFF FAIL on five cell rows. The run of commit fe6807d (2026-12-23, clean clone, empty HOME,
 only PATH and PDK_ROOT set) took 4,334 s on the clock and 33,106 s of CPU (user plus system, /usr/bin/time):
 signoff/vilkey_tile.toml ended in SIGNOFF PASS and signoff/vilkey.toml in SIGNOFF OPEN, its spec check
-taking 4,185 s, with only the rows of signoff/pending open. It would not fit on a 2-core machine
-(signoff/pending).
+taking 4,185 s, with only the rows of signoff/pending open. It would not have fit on a 2-core machine.
+
+The run of commit e0e2efd (2026-12-23, clean clone, empty HOME, only PATH and PDK_ROOT set), the first with
+the cross-coupled shifter, Gear at 500 ns and the unstable reads, took 1,441 s on the clock and 10,953 s of
+CPU (182.5 CPU-minutes, user plus system, /usr/bin/time) on this machine's 8 cores, against 33,106 s for
+fe6807d: about 91 minutes on a 2-core machine, by that count. It ran 58 tests. signoff/vilkey_tile.toml
+ended in SIGNOFF OPEN, with only tile_settled open (100% in every sample, held open because the bias blocks
+in its bench are undrawn), and signoff/vilkey.toml in SIGNOFF OPEN, its spec check taking 1,283 s, with only
+the model's rows and goal open. On the extracted tile it read 64 bits in every sample at every corner, with
+DOUT valid after 10.67 us at worst (ss_cold), 100% settled at every corner, ones 48.3% at tt, flips 0.39
+and 0.55% at ss_cold and ff_hot, every row current within 78.0 to 81.9 nA, the VDD current at most 236.3 nA
+at tt, read_step 64 in all four samples and the unstable fraction 1.72% at tt (20 samples).
