@@ -2,7 +2,7 @@ import pytest
 
 import readsynth
 from vilkey.population import figures, nearest_code, read_plan, search_currents
-from vilkey.readout import read_rows
+from vilkey.readout import cell_node, read_rows
 
 
 def test_nearest_code_either_side():
@@ -59,7 +59,6 @@ def test_single_read_has_no_flips():
 
 def unsettle(cells):
     """Overrides that leave node b of the given (row, column) cells at mid-rail."""
-    from vilkey.readout import cell_node
     return {cell_node(row, column, "b"): (lambda time, values: values * 0 + 0.2) for row, column in cells}
 
 
