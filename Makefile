@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-LEAVES := vilkey_reference vilkey_pbias vilkey_rowbias vilkey_cell vilkey_shifter
+LEAVES := vilkey_reference vilkey_pbias vilkey_rowbias vilkey_cell vilkey_shifter vilkey_colhold
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
@@ -74,7 +74,7 @@ check: test signoff
 
 # block benches at the crossings of the ranges, once, outside CI; every result is kept, failures too
 CROSSINGS := build/crossings
-CROSSING_BENCHES := reference rowbias pbias shifter
+CROSSING_BENCHES := reference rowbias pbias shifter shifter_ramp
 crossings: netlists venv
 	@mkdir -p $(CROSSINGS)
 	for bench in $(CROSSING_BENCHES) cell; do \

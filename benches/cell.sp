@@ -30,72 +30,81 @@ xcell5 vbp vgn en enb col5 vdd_cells 0 vilkey_cell
 xcell6 vbp vgn en enb col6 vdd_cells 0 vilkey_cell
 xcell7 vbp vgn en enb col7 vdd_cells 0 vilkey_cell
 
-* Each column carries its wire, seven idle drivers and the shifter's input inverter. The idle drivers are
-* m=7 copies of kit devices sharing one mismatch draw, which is fine for a load.
+* Each column carries its wire, seven idle drivers, its clamp and sink and its level shifter. The idle
+* drivers are m=7 copies of kit devices sharing one mismatch draw, which is fine for a load.
 xwire0 col0 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 xidle_switch0 col0 0 idle_down0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_down0 idle_down0 vdd 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_header0 idle_up0 vddh vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
+xidle_keep0 idle_up0 vddh 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_up0 idle_mid0 vdd idle_up0 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_upper0 col0 vdd idle_mid0 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
-xshifter_p0 shifter0 col0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xshifter_n0 shifter0 col0 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xshift0 col0 dout0 rst vdd vddh 0 vilkey_shifter
+xload0 dout0 0 0 vddh vddh load0 sky130_fd_sc_hd__inv_1
 xwire1 col1 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 xidle_switch1 col1 0 idle_down1 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_down1 idle_down1 vdd 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_header1 idle_up1 vddh vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
+xidle_keep1 idle_up1 vddh 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_up1 idle_mid1 vdd idle_up1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_upper1 col1 vdd idle_mid1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
-xshifter_p1 shifter1 col1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xshifter_n1 shifter1 col1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xshift1 col1 dout1 rst vdd vddh 0 vilkey_shifter
+xload1 dout1 0 0 vddh vddh load1 sky130_fd_sc_hd__inv_1
 xwire2 col2 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 xidle_switch2 col2 0 idle_down2 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_down2 idle_down2 vdd 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_header2 idle_up2 vddh vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
+xidle_keep2 idle_up2 vddh 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_up2 idle_mid2 vdd idle_up2 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_upper2 col2 vdd idle_mid2 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
-xshifter_p2 shifter2 col2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xshifter_n2 shifter2 col2 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xshift2 col2 dout2 rst vdd vddh 0 vilkey_shifter
+xload2 dout2 0 0 vddh vddh load2 sky130_fd_sc_hd__inv_1
 xwire3 col3 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 xidle_switch3 col3 0 idle_down3 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_down3 idle_down3 vdd 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_header3 idle_up3 vddh vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
+xidle_keep3 idle_up3 vddh 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_up3 idle_mid3 vdd idle_up3 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_upper3 col3 vdd idle_mid3 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
-xshifter_p3 shifter3 col3 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xshifter_n3 shifter3 col3 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xshift3 col3 dout3 rst vdd vddh 0 vilkey_shifter
+xload3 dout3 0 0 vddh vddh load3 sky130_fd_sc_hd__inv_1
 xwire4 col4 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 xidle_switch4 col4 0 idle_down4 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_down4 idle_down4 vdd 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_header4 idle_up4 vddh vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
+xidle_keep4 idle_up4 vddh 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_up4 idle_mid4 vdd idle_up4 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_upper4 col4 vdd idle_mid4 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
-xshifter_p4 shifter4 col4 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xshifter_n4 shifter4 col4 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xshift4 col4 dout4 rst vdd vddh 0 vilkey_shifter
+xload4 dout4 0 0 vddh vddh load4 sky130_fd_sc_hd__inv_1
 xwire5 col5 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 xidle_switch5 col5 0 idle_down5 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_down5 idle_down5 vdd 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_header5 idle_up5 vddh vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
+xidle_keep5 idle_up5 vddh 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_up5 idle_mid5 vdd idle_up5 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_upper5 col5 vdd idle_mid5 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
-xshifter_p5 shifter5 col5 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xshifter_n5 shifter5 col5 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xshift5 col5 dout5 rst vdd vddh 0 vilkey_shifter
+xload5 dout5 0 0 vddh vddh load5 sky130_fd_sc_hd__inv_1
 xwire6 col6 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 xidle_switch6 col6 0 idle_down6 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_down6 idle_down6 vdd 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_header6 idle_up6 vddh vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
+xidle_keep6 idle_up6 vddh 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_up6 idle_mid6 vdd idle_up6 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_upper6 col6 vdd idle_mid6 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
-xshifter_p6 shifter6 col6 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xshifter_n6 shifter6 col6 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xshift6 col6 dout6 rst vdd vddh 0 vilkey_shifter
+xload6 dout6 0 0 vddh vddh load6 sky130_fd_sc_hd__inv_1
 xwire7 col7 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 xidle_switch7 col7 0 idle_down7 0 sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_down7 idle_down7 vdd 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_header7 idle_up7 vddh vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
+xidle_keep7 idle_up7 vddh 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_up7 idle_mid7 vdd idle_up7 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
 xidle_upper7 col7 vdd idle_mid7 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 m=7
-xshifter_p7 shifter7 col7 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.75 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xshifter_n7 shifter7 col7 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xshift7 col7 dout7 rst vdd vddh 0 vilkey_shifter
+xload7 dout7 0 0 vddh vddh load7 sky130_fd_sc_hd__inv_1
+xhold row_en 0 0 0 0 0 0 0 col0 col1 col2 col3 col4 col5 col6 col7 vdd vddh rst 0 vilkey_colhold
 
 * hold tests after the read
 * The states are sampled at 24 us. From 24.2 us a current ramping at 4 nA/us pulls the high node of cell 0

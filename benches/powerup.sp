@@ -15,7 +15,7 @@ let wait = powerup_wait
 let wait_edge = wait + 10n
 let wait_end = wait + 20u
 let wait_end_edge = wait + 20.01u
-let stop = wait + 21u
+let stop = wait + 22.5u
 
 * IREF starts at 0 A, so the operating point holds VBN at 0 V and the bias loop without current
 alter @iref[pwl] = [ 0 0 10n 20n 1 20n ]
@@ -33,7 +33,7 @@ wrdata powerup.txt all
 * the same row with the bias settled before the read
 alter @iref[pwl] = [ 0 20n 1 20n ]
 alter @ven0[pwl] = [ 0 0 2u 0 2.01u $&high 22u $&high 22.01u 0 ]
-tran $&read_step 23u
+tran $&read_step 24.5u
 wrdata settled.txt all
 .endc
 .end

@@ -21,6 +21,7 @@ def main():
         for row in range(8):
             print(f"byte{row} = {(word >> (8 * row)) & 0xFF}")
         print(f"settled_cells = {sum(read.settled())}")
+        print(f"dout_extra_edges = {read.dout_extra_edges()}")
         print(f"dout_valid_us = {read.dout_valid_time() * 1e6:.3f}")
     except WaveformError as error:
         print(f"read: {error}", file=sys.stderr)

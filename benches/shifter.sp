@@ -31,7 +31,12 @@ xcell6 in idle 0 vddh vcol 0 column_driver
 xcell7 in idle 0 vddh vcol 0 column_driver
 xwire in 0 sky130_fd_pr__cap_mim_m3_1 W=3.09 L=3.09 MF=1 m=1
 
-xdut in out vdd vddh 0 vilkey_shifter
+* clamp and sink at the column's foot, on the drivers' supplies, with its row enabled
+vrow row_drive 0 {vddh}
+rrow row_drive row 1k
+xhold row 0 0 0 0 0 0 0 in 0 0 0 0 0 0 0 vcol vload rst 0 vilkey_colhold
+
+xdut in out rst vdd vddh 0 vilkey_shifter
 xload out 0 0 vload vload loadout sky130_fd_sc_hd__inv_1
 
 * edge probes

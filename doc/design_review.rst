@@ -420,3 +420,77 @@ A review of commit 60a023c measured the read's CPU and its waveforms. The runs n
      - The tt population reads each macro at 0.36, 0.40 and 0.44 V, 27 C, and prints
        population.unstable_pct.
      - unstable (printed)
+
+One DOUT edge a read
+--------------------
+
+A review of commit 60a023c counted DOUT edges in CI's reads and asked for reads at the box's low-supply
+corners. The output path then gained a column block (vilkey_colhold) and the shifter a reset, so these cases
+went through the same kind of review: each failing case below was worked through in a run before its fix
+was chosen. The runs are of 2026-12-23, on the extracted tile unless a case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 9 22 17
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DOUT toggles after it is first valid
+     - 9 to 18 of a read's 128 enable windows held two DOUT edges: a column left high through the gap reads
+       0 until its new cell decides, and in the gap no row drives it
+     - blocks the one-edge rows
+     - The columns return to 0 between rows. vilkey_colhold clamps them to VSS while no ROW_EN is high, and
+       its IDLE resets each shifter's latch, so DOUT falls within 25 ns of ROW_EN and a bit that reads 1
+       rises once in the next enable (doc/failures/dout-enable-dip.rst).
+     - dout_one_edge at every corner; read_corners, dout_valid
+   * - A zero's column floats into the shifter's band at fs, 70 C, 0.36 V
+     - the enabled cell's off pull-up leaks 112 nA, as much as its W 8 pull-down sinks, and the column sat
+       at 0.185 V, half of VDD
+     - blocks the low-supply read
+     - A replica of that pull-up leaks into a diode, and each column sinks twice its current, which is
+       negligible away from the fast PMOS corners (doc/failures/cell-column-low-fs-low-supply.rst). The
+       drawn cell is unchanged.
+     - read_fs_low_supply; cell bench at the crossings
+   * - The shifter reads a column at 90% of VDD as 0 at fs, 0.36 V
+     - seven disabled cells pull a one's column down to 0.326 V at 70 C, and the latch switched only above
+       0.85 to 0.90 VDD there; 6 of 64 bits were wrong in each of two samples
+     - blocks the low-supply read
+     - The input inverter's NMOS sits in its own p-well on IN, which moves the trip point to 0.73 VDD at
+       fs, 70 C and 0.33 VDD at sf, 0 C (doc/failures/shifter-trip-fs-low-supply.rst).
+     - read_fs_low_supply, dout_valid_fs_low_supply
+   * - The shifter leaks at fs, 70 C
+     - 11.5 to 12.1 nA static from VDDH and 11.4 to 11.8 nA from VDD, and a falling delay of -0.05 us at
+       0.36 V (shifter bench, schematic)
+     - minor: crossing only
+     - MIP at L 2, diodes and mirrors at L 1.5: 7.1 nA, 3.0 nA and +0.10 us
+       (doc/failures/shifter-fs-hot-mirror-leakage.rst)
+     - shifter bench in make crossings
+   * - A slow column edge could toggle the shifter
+     - the detector shifter gave up to 71 OUT crossings on a 100 us ramp at fs
+     - blocks the one-edge rows
+     - The cross-coupled latch with an input pair writes one way on a monotone input.
+     - shifter_ramp_rise_10us, _fall_10us, _rise_100us and _fall_100us at every corner
+   * - The macro was never read at the box's low-supply corners
+     - fs, 0.36 V, 0 and 70 C with VDDH at 1.98 V and sf, 0.36 V, 0 C with VDDH at 1.62 V
+     - blocks closing the corners
+     - Own rows read the whole macro there, two samples each.
+     - read_fs_low_supply, dout_valid_fs_low_supply, dout_one_edge_fs_low_supply and the sf rows
+   * - The cell bench loaded its columns more lightly than the macro
+     - its idle drivers lacked the keeper that holds their stack's top at VSS, and its shifter was an old
+       input inverter; with the macro's loads the row's VDD current at tt is 136 to 189 nA over 20 samples
+     - minor: own budget row
+     - The bench now carries the keepers, vilkey_colhold and the real shifters. Each column that reads 1
+       feeds seven idle stacks and its sink, about 8 nA at tt. The macro's supply row holds. cell_supply
+       stays in signoff/pending with its figure.
+     - cell_supply (pending); supply
+   * - Nothing stated the macro's current at the fast corners or with no row enabled
+     - VDD drew 1.1 to 3.1 uA while reading at ff_hot and 0.5 to 1.5 uA at fs (CI population)
+     - minor: the specification bounds typical only
+     - The currents bench prints VDD and VDDH with no row enabled, with IREF at 20 nA and at 0 A. A split by
+       device put 69 to 84% of the fast-corner read current in the idle cells' column pull-ups. Moving the
+       ENB switch to the column end would cut it 2 to 4 times in scratch reads, but needs the cell redrawn
+       and is not done (doc/failures/read-current-fast-corners.rst).
+     - idle_vdd, idle_vddh, iref_off_vdd, iref_off_vddh (stretch)

@@ -70,7 +70,7 @@ def array_text():
 def top_text():
     ports = (["VDD", "VDDH", "VSS", "VSSR", "IREF"] + numbered("TRIM", 4) + numbered("ROW_EN")
              + numbered("DOUT", COLS))
-    out = ["* vilkey: reference, PMOS bias, eight row bias mirrors, the array and eight level shifters", HEADER,
+    out = ["* vilkey: reference, PMOS bias, eight row bias mirrors, the array, its column clamps and eight level shifters", HEADER,
            ".subckt vilkey"] + continued(ports) + [""]
 
     out.append("* bias")
@@ -90,9 +90,14 @@ def top_text():
     out += continued(array_ports() + ["vilkey_array"])
     out.append("")
 
+    out.append("* column clamps and leakage sinks")
+    out.append("xhold")
+    out += continued(numbered("ROW_EN") + numbered("COL", COLS) + ["VDD", "VDDH", "IDLE", "VSS", "vilkey_colhold"])
+    out.append("")
+
     out.append("* level shifters")
     for col in range(COLS):
-        out.append(f"xshift{col} COL{col} DOUT{col} VDD VDDH VSS vilkey_shifter")
+        out.append(f"xshift{col} COL{col} DOUT{col} IDLE VDD VDDH VSS vilkey_shifter")
     out += [".ends vilkey", ""]
     return "\n".join(out)
 

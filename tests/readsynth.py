@@ -17,7 +17,7 @@ def enable_time(row):
 
 def build(bits, dout_delay=3e-6, row_current=80e-9, rail_current=200e-9, overrides=None):
     """bits[row][column]; cells settle at 1 us, DOUT follows each enable after dout_delay."""
-    time = np.arange(0, SLOT * ROWS + STEP / 2, STEP)
+    time = np.arange(0, SLOT * ROWS + 2.5e-6 + STEP / 2, STEP)
     vectors = {"vdd": np.full_like(time, VDD), "vddh": np.full_like(time, VDDH)}
     vectors["i(vvssr)"] = np.full_like(time, row_current)
     vectors["i(vvdd)"] = np.full_like(time, -rail_current)

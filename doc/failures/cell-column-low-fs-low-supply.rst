@@ -19,5 +19,16 @@ needs a pull-down near W 25, whose gate the output inverter cannot drive in time
 Fix
 ---
 
-Not mended. The five corners pass. Ways out are a weak current-sunk pull-down on each column outside
-the cell, or a pull-up of longer L with a larger output inverter, at a cost in node capacitance.
+The cell is drawn, so the fix sits at the foot of each column, in vilkey_colhold. A replica of an enabled
+cell's pull-up stack (three LVT PMOS W 3, L 0.35, the top one on and the other two with their gates at VDD)
+leaks into an LVT NMOS diode, and each column carries a mirror of twice that current. At fs, 70 C, 0.36 V
+the sink roughly doubles what the W 8 pull-down can take, and at the other corners the replica's leakage
+is a few nanoamperes or less, so a column that reads 1 is not slowed. In scratch reads of the whole macro
+(2026-12-23, extracted tile, read bench deck with the column nodes saved) the highest zero column 20 us
+after enable at fs, 70 C, 0.36 V, VDDH 1.98 V was 0.185 V without the sink, 0.089 V with a sink of twice a
+W 2 diode's current and 0.041 and 0.045 V with the sizes above and the final shifter (samples 1 and 2). At tt the sink adds about
+2 nA to each column that reads 1.
+
+A longer pull-up in the cell (L 0.5) would cut its leakage at fs, 70 C seven times, but it also cuts its
+current at sf, 0 C, 0.36 V from 8.2 nA to 1.4 nA (DC, two devices stacked under an enable switch), which
+would add about 3 us to the column's rise there.

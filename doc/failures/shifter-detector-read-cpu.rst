@@ -35,7 +35,9 @@ The shifter now has the specified form: an LVT NMOS input pair (IN and its 0.4 V
 cross-coupled latch XL/XR. The NMOS that turns on draws its current through its side's PMOS diode, a
 PMOS mirror copies twice that current into the other node, which no NMOS holds, and a cross-coupled
 switch cuts the diode branch once that node is high. The pull-up current therefore follows the input
-pair over the corners, no bias branch is needed, and only leakage flows while static (3.8 nA at ff_hot).
+pair over the corners, no bias branch is needed, and only leakage flows while static (3.8 nA at ff_hot
+with the first sizing). Later changes are in doc/failures/shifter-fs-hot-mirror-leakage.rst and
+doc/failures/shifter-trip-fs-low-supply.rst.
 A monotone IN can write the latch only one way.
 
 Three sizings were tried on scratch copies of the shifter bench (schematic, 2026-12-23) before this one:

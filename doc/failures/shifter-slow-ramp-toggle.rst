@@ -34,5 +34,6 @@ Fix
 The detector shifter was replaced on 2026-12-23 by a cross-coupled latch written by an LVT input pair
 (doc/failures/shifter-detector-read-cpu.rst), in which a monotone input can write the state only one way.
 On scratch decks with IN driven by a 10 us and a 100 us ramp each way (schematic), it gave one output edge
-at the five corners and at fs, sf and ss with VDD at 0.36 V. No bench row holds the ramps yet
-(signoff/pending, shifter-slow-ramp).
+at the five corners and at fs, sf and ss with VDD at 0.36 V. The shifter_ramp bench now drives these four
+ramps through 1 kOhm onto a column of idle drivers, and its rows hold each ramp to one OUT crossing of
+VDDH/2 at every corner.

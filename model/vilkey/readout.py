@@ -2,10 +2,13 @@
 
 from dataclasses import dataclass, field
 
-from .schedule import COLUMNS, HIGH_US, ROWS
+import numpy as np
+
+from .schedule import COLUMNS, HIGH_US, ROWS, SLOT_US
 from .waveforms import WaveformError
 
 READ_TIME = HIGH_US * 1e-6
+SLOT_TIME = SLOT_US * 1e-6
 RAIL_BAND = 0.10
 
 
@@ -30,6 +33,7 @@ class RowRead:
     dout_valid_after: list          # seconds after enable, None where the cell is not settled
     row_current: float              # A, into VSSR
     rail_current: float             # A, from VDD
+    extra_edges: list               # per column, crossings beyond the first in the enable and in the gap
 
 
 @dataclass
@@ -49,6 +53,9 @@ class Read:
     def word(self):
         """Bit k is row k div 8, column k mod 8."""
         return sum(bit << index for index, bit in enumerate(self.bits()))
+
+    def dout_extra_edges(self):
+        return sum(sum(row.extra_edges) for row in self.rows)
 
     def dout_valid_time(self):
         """Latest time after its enable edge at which a settled cell's DOUT took and kept its value."""
@@ -92,6 +99,30 @@ def _dout_valid_after(waves, column, enable, sample, want_high, supply_high):
     return max(crossing - enable, 0.0)
 
 
+def dout_crossings(waves, column, start, stop, level):
+    """Times at which DOUT of a column crosses level in [start, stop), interpolated between points."""
+    dout = waves.vector(f"dout{column}")
+    time = waves.time
+    if time[-1] < stop - 1e-9:
+        raise WaveformError(f"waveforms end at {time[-1] * 1e6:.3f} us, before {stop * 1e6:.3f} us")
+    above = dout > level
+    crossings = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        before, after = dout[index], dout[index + 1]
+        fraction = (level - before) / (after - before)
+        moment = time[index] + fraction * (time[index + 1] - time[index])
+        if start <= moment < stop:
+            crossings.append(moment)
+    return crossings
+
+
+def _extra_edges(waves, column, enable, supply_high):
+    """Crossings of half VDDH beyond the first, in the enable's 20 us and in the gap after it."""
+    level = supply_high / 2
+    windows = [(enable, enable + READ_TIME), (enable + READ_TIME, enable + SLOT_TIME)]
+    return sum(max(len(dout_crossings(waves, column, start, stop, level)) - 1, 0) for start, stop in windows)
+
+
 def read_rows(waves, rows=range(ROWS)):
     """Every row of one read: states 20 us after the enable edge of each row."""
     result = Read()
@@ -103,7 +134,7 @@ def read_rows(waves, rows=range(ROWS)):
         sample = enable + READ_TIME
         supply = waves.at("vdd", sample)
 
-        bits, settled, correct, valid_after = [], [], [], []
+        bits, settled, correct, valid_after, extra = [], [], [], [], []
         for column in range(COLUMNS):
             node_a = waves.at(cell_node(row, column, "a"), sample)
             node_b = waves.at(cell_node(row, column, "b"), sample)
@@ -118,8 +149,10 @@ def read_rows(waves, rows=range(ROWS)):
                 valid_after.append(_dout_valid_after(waves, column, enable, sample, bit == 1, supply_high))
             else:
                 valid_after.append(None)
+            extra.append(_extra_edges(waves, column, enable, supply_high))
 
         row_current = waves.mean("i(vvssr)", enable + READ_TIME / 2, sample)
         rail_current = -waves.mean("i(vvdd)", enable, sample)
-        result.rows.append(RowRead(row, enable, bits, settled, correct, valid_after, row_current, rail_current))
+        result.rows.append(RowRead(row, enable, bits, settled, correct, valid_after, row_current, rail_current,
+                                   extra))
     return result

@@ -6,7 +6,8 @@ FIRST_ENABLE_US = 2.0
 SLOT_US = 22.0
 HIGH_US = 20.0
 EDGE_NS = 10.0
-READ_STOP_US = SLOT_US * ROWS + 1.0
+# the last row's 2 us gap is read too
+READ_STOP_US = FIRST_ENABLE_US + SLOT_US * ROWS + 0.5
 
 # Maximum time step of the macro's reads, which run Gear. Near the edges the solver's own step control sets
 # the points, and the step bench compares the word with a trapezoidal run at 50 ns.

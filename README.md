@@ -38,11 +38,16 @@ current of the enabled row's own diode, so the cells' mismatch and the forward-b
 cells (whose bodies sit a whole supply from their sources) return through VSS and stay out of it.
 
 Each cell drives its column through an output inverter on A and a tristate stage, with an identical dummy
-inverter and load on B. Each column ends in a level shifter whose LVT NMOS input pair, driven by the column
-and its 0.4 V inverse, writes a cross-coupled latch. The NMOS that turns on draws its current through a PMOS
-diode on its side, and a mirror copies twice that current into the other latch node, so the pull-up follows
-the input pair over the corners without a bias branch. Once the latch has flipped, a cross-coupled switch
-cuts the diode branch, so only leakage flows while static.
+inverter and load on B. At the foot of the array, vilkey_colhold clamps the columns to VSS and resets the
+shifters while no row is enabled, and sinks from each column twice the leakage of a replica of an enabled
+cell's pull-up, which at fs, 70 C, 0.36 V is as large as the cell's own pull-down
+(doc/failures/cell-column-low-fs-low-supply.rst). Each column ends in a level shifter whose LVT NMOS input
+pair, driven by the column and its 0.4 V inverse, writes a cross-coupled latch. The NMOS that turns on draws
+its current through a PMOS diode on its side, and a mirror copies twice that current into the other latch
+node, so the pull-up follows the input pair over the corners without a bias branch. Once the latch has
+flipped, a cross-coupled switch cuts the diode branch, so only leakage flows while static. The input inverter's
+NMOS sits in its own p-well tied to the column, which lowers the latch's trip point at fs, where the fast
+PMOS would otherwise hold it near the top of VDD.
 
 | Pin | Level | Function |
 |---|---|---|
@@ -56,9 +61,16 @@ cuts the diode branch, so only leakage flows while static.
 | DOUT[7:0] | 1.8 V | bit of column c of the enabled row |
 
 A read holds TRIM static, raises one ROW_EN for 20 us and drops it for at least 2 us before the next enable.
-DOUT must be sampled 20 us after the enable edge. Bit k of the word is row k div 8, column k mod 8. After
-power-up, VDD, VDDH, IREF and TRIM must be stable for 200 us before the first ROW_EN: the bias loop takes up to
-107 us to settle within 2 mV (bias_startup at ss_cold, pbias bench, schematic), and the power-up bench reads
+DOUT must be sampled 20 us after the enable edge. Bit k of the word is row k div 8, column k mod 8.
+
+DOUT returns to 0 between rows. While no ROW_EN is high, vilkey_colhold clamps every column to VSS and
+resets every shifter's latch, so a DOUT that was high falls once, within tens of nanoseconds of ROW_EN.
+A bit that reads 1 then rises once in the next enable, after its cell has decided, and a bit that reads 0
+keeps DOUT low throughout. The read bench counts every DOUT edge beyond the first in each enable and in
+each gap (read.dout_extra_edges), and a correct read scores 0.
+
+After power-up, VDD, VDDH, IREF and TRIM must be stable for 200 us before the first ROW_EN: the bias loop
+takes up to 107 us to settle within 2 mV (bias_startup at ss_cold, pbias bench, schematic), and the power-up bench reads
 row 0 after that wait.
 
 ## The drawn tile
@@ -215,7 +227,7 @@ part of the specification not built yet. Python 3 with numpy, scipy and pytest i
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols: `vilkey_reference`, `vilkey_pbias`, `vilkey_rowbias`, `vilkey_cell`, `vilkey_shifter` |
+| `xschem/` | leaf schematics and symbols: `vilkey_reference`, `vilkey_pbias`, `vilkey_rowbias`, `vilkey_cell`, `vilkey_colhold`, `vilkey_shifter` |
 | `spice/` | the levels above: `vilkey_tile` (4 x 4 cells, the tile's schematic), `vilkey_array` and `vilkey` (written by `make_array.py`, with estimated wire loads between the tiles) |
 | `layout/` | Magic Tcl scripts of the cell, the tile and the row bias mirror, the extraction's reduction for the macro's benches and the tile's picture |
 | `benches/` | plain ngspice decks, the stimulus (written by `make_stimulus.py` from the read schedule), the population command bench and the crossings configuration |
