@@ -202,6 +202,32 @@ ff_hot and the VDD current at tt, and the other rows at every corner), read 64 b
 fs, and gave 100% settled at every corner (population, 20 samples), ones 48.1 to 48.4% and flips 0.31% at
 ss_cold and 2.42% at ff_hot.
 
+### The output path
+
+With the column block and the shifter's reset, the CI run of commit 9eca9bb (2026-12-23, `.ci/run` on a
+clean clone, extracted tile, cell and row bias mirror, schematic of the other blocks) gave these figures.
+Commit fb580e5 only added read_step to `signoff/pending`.
+
+| Figure (row) | Limit | Result |
+|---|---|---|
+| extra DOUT edges in a read (dout_one_edge), 2 samples at each corner | 0 | 0 in all 10 reads |
+| bits read at fs, 0.36 V, 0 and 70 C, VDDH 1.98 V (read_fs_low_supply), 2 samples | at least 61 | 64 in all 4 reads |
+| DOUT valid there (dout_valid_fs_low_supply) | at most 20 us | 8.8 to 13.1 us |
+| bits read at sf, 0.36 V, 0 C, VDDH 1.62 V (read_sf_low_supply), 2 samples | at least 61 | 64, 64 |
+| DOUT valid there (dout_valid_sf_low_supply) | at most 20 us | 11.3, 12.0 us |
+| extra DOUT edges at those points | 0 | 0 in all 6 reads |
+| DOUT valid at the five corners (dout_valid) | at most 20 us | 4.3 to 15.3 us, worst at ss_cold sample 2 |
+| VDD current while reading at tt (supply), population | at most 360 nA | 164 to 254 nA |
+| OUT crossings on 10 us and 100 us ramps each way (shifter_ramp rows) | exactly 1 | 1 at every corner |
+| VDD with no row enabled, IREF at 20 nA (idle_vdd, stretch) | | 36.8 to 148 nA, highest at ff_hot |
+| VDDH with no row enabled, IREF at 20 nA (idle_vddh, stretch) | | 251 to 278 nA |
+| VDD with IREF at 0 A (iref_off_vdd, stretch) | | 0.3 to 89 nA, highest at ff_hot |
+
+In scratch reads (read bench deck at each point, sample 1) every DOUT fell within 25 ns of ROW_EN. The
+cell bench now loads its columns as the macro does, and three of its own rows miss: cell_supply at tt,
+cell_settle and cell_column_lag at ss_cold (signoff/pending). read_step gave 63 bits at ss_cold sample 2,
+where bit 49, that sample's slowest near-balanced cell, follows the solver.
+
 ## Running it
 
 Two commands on a fresh machine, from the top of the repository:
@@ -335,3 +361,12 @@ the model's rows and goal open. On the extracted tile it read 64 bits in every s
 DOUT valid after 10.67 us at worst (ss_cold), 100% settled at every corner, ones 48.3% at tt, flips 0.39
 and 0.55% at ss_cold and ff_hot, every row current within 78.0 to 81.9 nA, the VDD current at most 236.3 nA
 at tt, read_step 64 in all four samples and the unstable fraction 1.72% at tt (20 samples).
+
+The run of commit 9eca9bb (2026-12-23, clean clone, empty HOME, only PATH and PDK_ROOT set), the first with
+the column block, took 1,232 s on the clock and 9,317 s of CPU (155 CPU-minutes, user plus system,
+/usr/bin/time). It ran 81 tests. It ended in SIGNOFF FAIL on read_step alone among the rows not already
+pending (the section above), with flips 0.31 and 0.70% at ss_cold and ff_hot, every row current within 78.0
+to 81.9 nA and the unstable fraction 1.95% at tt (20 samples).
+The run of commit fb580e5, which lists read_step in signoff/pending and changes nothing else, took 1,372 s
+on the clock and 10,460 s of CPU (174 CPU-minutes, user plus system) with the same figures, and ended in
+SIGNOFF OPEN for both configurations with only the rows of signoff/pending open.
