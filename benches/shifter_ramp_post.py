@@ -5,8 +5,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 from vilkey.waveforms import WaveformError, read_wrdata  # noqa: E402
@@ -22,15 +20,6 @@ STOP = 305e-6
 
 # tolerance of the drive check, a fraction of VDD
 TOLERANCE = 0.02
-
-
-def crossing_times(time, values, level):
-    above = values > level
-    times = []
-    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
-        fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
-        times.append(float(time[index - 1] + fraction * (time[index] - time[index - 1])))
-    return times
 
 
 def check_drive(waves, vdd):
@@ -53,7 +42,7 @@ def ramp_edges(waves):
         raise WaveformError(f"{waves.source}: supplies of {vdd:g} V and {2 * half_vddh:g} V")
     check_drive(waves, vdd)
 
-    crossings = crossing_times(waves.time, waves.vector("out"), half_vddh)
+    crossings = waves.crossings("out", half_vddh)
     stops = [start for _, start, _, _ in RAMPS[1:]] + [STOP]
     edges = {}
     for (name, start, _, _), stop in zip(RAMPS, stops):

@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass, field
 
-import numpy as np
-
 from .schedule import COLUMNS, HIGH_US, ROWS, SLOT_US
 from .waveforms import WaveformError
 
@@ -99,33 +97,16 @@ def _dout_valid_after(waves, column, enable, sample, want_high, supply_high):
     return max(crossing - enable, 0.0)
 
 
-def dout_crossings(waves, column, start, stop, level):
-    """Times at which DOUT of a column crosses level in [start, stop), interpolated between points."""
-    dout = waves.vector(f"dout{column}")
-    time = waves.time
-    if time[-1] < stop - 1e-9:
-        raise WaveformError(f"waveforms end at {time[-1] * 1e6:.3f} us, before {stop * 1e6:.3f} us")
-    above = dout > level
-    crossings = []
-    for index in np.nonzero(above[1:] != above[:-1])[0]:
-        before, after = dout[index], dout[index + 1]
-        fraction = (level - before) / (after - before)
-        moment = time[index] + fraction * (time[index + 1] - time[index])
-        if start <= moment < stop:
-            crossings.append(moment)
-    return crossings
-
-
-def _extra_edges(waves, column, enable, supply_high):
-    """Crossings of half VDDH beyond the first, in the enable's 20 us and in the gap after it."""
-    level = supply_high / 2
+def _extra_edges(crossings, enable):
+    """Crossings beyond the first, in the enable's 20 us and in the gap after it."""
     windows = [(enable, enable + READ_TIME), (enable + READ_TIME, enable + SLOT_TIME)]
-    return sum(max(len(dout_crossings(waves, column, start, stop, level)) - 1, 0) for start, stop in windows)
+    return sum(max(sum(1 for moment in crossings if start <= moment < stop) - 1, 0) for start, stop in windows)
 
 
 def read_rows(waves, rows=range(ROWS)):
     """Every row of one read: states 20 us after the enable edge of each row."""
     result = Read()
+    crossings = {}
     for row in rows:
         supply_high = waves.at("vddh", 0.0) if "vddh" in waves else None
         if supply_high is None or supply_high <= 0:
@@ -133,6 +114,8 @@ def read_rows(waves, rows=range(ROWS)):
         enable = waves.rising_crossing(f"row_en{row}", supply_high / 2)
         sample = enable + READ_TIME
         supply = waves.at("vdd", sample)
+        if waves.time[-1] < enable + SLOT_TIME - 1e-9:
+            raise WaveformError(f"waveforms end at {waves.time[-1] * 1e6:.3f} us, before the gap after row {row}")
 
         bits, settled, correct, valid_after, extra = [], [], [], [], []
         for column in range(COLUMNS):
@@ -149,7 +132,9 @@ def read_rows(waves, rows=range(ROWS)):
                 valid_after.append(_dout_valid_after(waves, column, enable, sample, bit == 1, supply_high))
             else:
                 valid_after.append(None)
-            extra.append(_extra_edges(waves, column, enable, supply_high))
+            if column not in crossings:
+                crossings[column] = waves.crossings(f"dout{column}", supply_high / 2)
+            extra.append(_extra_edges(crossings[column], enable))
 
         row_current = waves.mean("i(vvssr)", enable + READ_TIME / 2, sample)
         rail_current = -waves.mean("i(vvdd)", enable, sample)

@@ -49,6 +49,16 @@ class Waveforms:
         values = np.interp(times, self.time, self.vector(name))
         return float(np.trapezoid(values, times) / (stop - start))
 
+    def crossings(self, name, level):
+        """Every time the vector crosses level, either way, interpolated between its points."""
+        values = self.vector(name)
+        above = values > level
+        times = []
+        for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
+            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+            times.append(float(self.time[index - 1] + fraction * (self.time[index] - self.time[index - 1])))
+        return times
+
     def rising_crossing(self, name, level, after=None):
         """First time the vector rises through level, after the given time."""
         values = self.vector(name)
