@@ -91,6 +91,13 @@ What fails
      - A column follows its cell up to 3.57 us late, against the 2 us that the row holds at ss_cold. The slow
        PMOS pull-up (8 nA at half VDD) charges the column, which now carries the real shifter input and the
        column block, as in the macro.
+   * - read of the whole macro
+     - sf, 0.44 V, 70 C, VDDH 1.98 V
+     - The DOUT of a bit that reads 0 can pulse high before its cell decides, while both of the cell's nodes
+       sit near its balance point and its output stage drives the column high; the word at the 20 us sample
+       is right. This case comes from a read of the whole macro on the extracted tile, cell and row bias
+       mirror with two mismatch samples, not from ``make crossings``; it was not rerun for this page, and
+       no CI row reads the macro at sf above 27 C.
 
 The crossing failures that the first runs found at fs with VDD at 0.36 V are mended: the column of a cell
 that reads 0 no longer floats up (doc/failures/cell-column-low-fs-low-supply.rst), and the shifter's

@@ -494,3 +494,8 @@ was chosen. The runs are of 2026-12-23, on the extracted tile unless a case says
        ENB switch to the column end would cut it 2 to 4 times in scratch reads, but needs the cell redrawn
        and is not done (doc/failures/read-current-fast-corners.rst).
      - idle_vdd, idle_vddh, iref_off_vdd, iref_off_vddh (stretch)
+   * - A 0's DOUT can pulse high at sf, 70 C
+     - its cell sits at balance and drives the column high until it decides 0
+     - minor: documents
+     - README and Crossings state it; DOUT is valid at 20 us.
+     - none in CI

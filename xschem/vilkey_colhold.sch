@@ -660,7 +660,7 @@ C {lab_pin.sym} 2040 1210 2 1 {name=p141 sig_type=std_logic lab=COL7}
 C {lab_pin.sym} 2040 1270 2 1 {name=p142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2000 1240 0 0 {name=p143 sig_type=std_logic lab=LEAK}
 C {lab_pin.sym} 2040 1240 2 1 {name=p144 sig_type=std_logic lab=VSS}
-T {IDLE is the NOR of the eight ROW_EN pins. While no row is enabled it holds every column at VSS, so DOUT returns to 0 in each gap and the next row starts from a low column, as its cell does.} -220 -200 0 0 0.2 0.2 {}
+T {IDLE is the NOR of the eight ROW_EN pins. While no row is enabled it holds every column at VSS, so DOUT returns to 0 in each gap and the next row starts from a low column.} -220 -200 0 0 0.2 0.2 {}
 T {At the fast PMOS corners the off pull-up of an enabled cell that reads 0 leaks about as much as its pull-down sinks (112 nA each at fs, 70 C, 0.36 V).} -220 -175 0 0 0.2 0.2 {}
 T {MRE, MR1 and MR2 copy that pull-up with its gates at VDD, and each column sinks twice their leakage, which is negligible at the other corners.} -220 -150 0 0 0.2 0.2 {}
 C {ipin.sym} 40 200 0 0 {name=q0 lab=ROW_EN0}
