@@ -20,10 +20,9 @@ Fix
 The columns now return to 0 between rows. A new block, vilkey_colhold, takes the NOR of the eight ROW_EN
 pins on VDDH and clamps every column to VSS while no row is enabled, so DOUT falls once in each gap (after
 the shifter's falling delay, at most 1.2 us at the corners) and the next row starts from a low column. A
-column that reads 1 then rises once in the enable. At sf at 70 C the column of a cell that reads 0 can
-pulse high while the cell sits at its balance point, before it decides (doc/crossings.rst). The
-read prints read.dout_extra_edges, and the row dout_one_edge holds it at 0 at every corner. With the clamp,
-the scratch reads at tt, ss_cold, ff_hot, sf, 0 C, 0.36 V and fs, 0 and 70 C, 0.36 V gave 0 extra edges.
+column that reads 1 then rises once in the enable. The read prints read.dout_extra_edges, and the row
+dout_one_edge holds it at 0 at every corner. With the clamp, the scratch reads at tt, ss_cold, ff_hot,
+sf, 0 C, 0.36 V and fs, 0 and 70 C, 0.36 V gave 0 extra edges.
 
 Holding DOUT through the gap instead would have needed a keeper on each column and a cell that drives its
 column only after it has decided, which changes the drawn cell.

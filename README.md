@@ -68,8 +68,9 @@ resets every shifter's latch, so a DOUT that was high falls once, within tens of
 A bit that reads 1 then rises once in the next enable, after its cell has decided, and a bit that reads 0
 keeps DOUT low throughout, except at sf at 70 C, where the DOUT of a 0 can pulse high while its cell sits
 at its balance point, before it decides. Only DOUT at the 20 us sample is valid. The read bench counts
-every DOUT edge beyond the first in each enable and in each gap (read.dout_extra_edges), and CI's reads,
-none of which is at sf above 27 C, score 0 (doc/crossings.rst, What fails).
+every DOUT edge beyond the first in each enable and in each gap (read.dout_extra_edges). Every read of
+the CI run of 9eca9bb (extracted tile, Results) scored 0; CI reads the macro at no sf point above 27 C
+(doc/crossings.rst, What fails).
 
 After power-up, VDD, VDDH, IREF and TRIM must be stable for 200 us before the first ROW_EN: the bias loop
 takes up to 107 us to settle within 2 mV (bias_startup at ss_cold, pbias bench, schematic), and the power-up bench reads
