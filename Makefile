@@ -1,6 +1,8 @@
 # vilkey: netlists, benches and sign-off
 
+# exported, since the kit's magicrc and xschemrc read it from the environment
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
